@@ -7,10 +7,14 @@ Cup packet charge, integrator step and residue
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vcp vcn vth pc_bias
 
-* clock through a kit buffer, frame reset held low
+* clock through a kit buffer
 vclock clock 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 xclock clk clock vdd 0 sg13g2_buf_1
-xframe frst vdd 0 sg13g2_tielo
+
+* frame reset for the first two periods, released after a falling edge as the counter does
+* The reset closes the integrator in unity gain, so the operating point is that of a frame start.
+vframe frame 0 pwl(0 {vdd} 150.3n {vdd} 150.5n 0)
+xframe frst frame vdd 0 sg13g2_buf_1
 
 * core, comparator and phases as at top level
 xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb pds pc_core
@@ -90,7 +94,7 @@ while k < count - 1
   end
   let k = k + 1
 end
-if min(ramp_count, after_dump_count, dump_count) < 5
+if min(ramp_count, min(after_dump_count, dump_count)) < 5
   echo "too few periods of each pattern to separate step and residue"
   quit 1
 end
@@ -171,5 +175,8 @@ echo "step_mv = $&step_mv"
 echo "residue_pct = $&residue_pct"
 echo "vin_vcm_mv = $&vin_vcm_mv"
 echo "dumps = $&dumps"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end
