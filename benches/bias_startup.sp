@@ -100,5 +100,8 @@ echo "vth_v = $&vth_final"
 let unit_drop = supply_final-unit_drain
 echo "vbp_unit_drop_v = $&unit_drop"
 echo "vcn_cascode_source_v = $&ncascode_source"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end

@@ -194,5 +194,8 @@ echo "trip_offset_mv = $&trip_offset_mv"
 echo "hysteresis_uv = $&hysteresis_uv"
 echo "kickback_mv = $&kickback_mv"
 echo "cin_ff = $&cin_ff"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end

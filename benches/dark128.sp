@@ -20,5 +20,8 @@ let distinct_inputs = 0
 echo "dark_counts = $&count_worst"
 echo "dump_count_diff = $&dump_diff_worst"
 echo "vint_end_mv = $&vint_end_mv"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end

@@ -30,5 +30,8 @@ echo "vin_vcm_mv = $&vin_vcm_mv"
 meas tran supply_current avg i(vsupply) from=0.1u to=64.1u
 let power_mw = -1000*supply_current*supply_v
 echo "power_mw = $&power_mw"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end

@@ -187,5 +187,8 @@ echo "crossover_hi_mhz = $&crossover_hi_mhz"
 echo "gm1_hi_ms = $&gm1_hi_ms"
 echo "vint_hi_v = $&vint_hi_v"
 echo "pdb_in_hi_mv = $&pdb_in_hi_mv"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end

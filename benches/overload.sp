@@ -27,5 +27,8 @@ echo "recovery_counts = $&recovery_counts"
 echo "over_100na = $&over_100na"
 echo "over_10na = $&over_10na"
 echo "dump_count_diff = $&dump_diff_worst"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end

@@ -222,5 +222,8 @@ echo "gap_rug_rth_ns = $&gap_rug_rth_ns"
 echo "gap_rth_fb_ns = $&gap_rth_fb_ns"
 echo "pds_width_ns = $&pds_width_ns"
 echo "phases_ua = $&phases_ua"
+
+* report the analysis time for the run record
+rusage totaltime
 .endc
 .end

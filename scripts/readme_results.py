@@ -9,6 +9,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 BEGIN = "<!-- results: written by scripts/readme_results.py -->"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 BLOCK_BENCHES = ["packet", "comparator", "integrator_loop", "bias_startup", "phases"]
@@ -76,14 +77,15 @@ def main():
                     columns.setdefault(match[1], {})[corner] = match[2]
         lines += ["", f"## {name}", "", "| Figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
         lines += [f"| {figure} | " + " | ".join(values.get(c, "") for c in CORNERS) + " |" for figure, values in columns.items()]
-    # add the wall time of every run, from its deck's and its log's modification times
-    lines += ["", "## Run times", "", "Wall time of each run in that sign-off run, with the runs sharing 8 cores.", "",
+    # add the simulation time of every run, as ngspice's own rusage line in the run's log reports it
+    lines += ["", "## Run times", "",
+              "Analysis time of each run in that sign-off run, from the 'Total analysis time' line that the deck",
+              "prints with rusage, with the runs sharing 8 cores. A run whose log has no such line says so.", "",
               "| Bench | Run | Minutes |", "|---|---|---|"]
-    for deck in sorted((source / "spec").glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
-        if log.is_file():
-            minutes = (log.stat().st_mtime - deck.stat().st_mtime) / 60
-            lines.append(f"| {deck.parent.parent.name} | {deck.parent.name} | {minutes:.1f} |")
+    for log in sorted((source / "spec").glob("*/*/run.log")):
+        match = ANALYSIS_TIME.search(log.read_text(errors="replace"))
+        minutes = f"{float(match[1]) / 60:.1f}" if match else "not recorded"
+        lines.append(f"| {log.parent.parent.name} | {log.parent.name} | {minutes} |")
     Path("doc/block_figures.md").write_text("\n".join(lines) + "\n")
     print("readme_results: doc/block_figures.md written")
     return 0
