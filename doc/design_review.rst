@@ -122,5 +122,79 @@ that made them.
      - breaks verification
      - Not fixed yet. The design notes list what was tried.
      - frame128, overload, packet
-     - Open, listed in signoff/pending.
+     - Open, listed in signoff/pending. Carried on as C1 below.
+
+First cut
+---------
+
+The first cut was read again as a design review, with two benches rerun. Its findings are below, in the
+same form. "Run" names where the status was seen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - No whole-circuit transient completes. frame128 at ff_hot stops 0.85 ns after a rising clock
+       edge at 5.0 us, and packet at tt stops 0.1 ns into a clock edge at 21.8 us after its operating
+       point had failed.
+     - breaks verification
+     - Find the element behind each stop and repair it, and make the operating point converge.
+     - frame128, dark128, overload, packet at every corner
+     - Open. The packet bench now starts its frame with a reset, so its operating point converges.
+       The stop itself is not explained: the design notes list eight changes, each run on a copy,
+       that only moved it, and show that it depends on the simulator's history, not the circuit's
+       state.
+   * - C2
+     - The long-L delay stages of pc_phases push their outputs up to 0.44 V above the supply at each
+       clock edge, and the comparator's int_a and int_b reach 1.485 V at ff_hot.
+     - erodes margin
+     - Stages at L = 0.5 um with a MIM load of the same delay, and a bench figure for the excursion.
+     - phases
+     - Open. The sized stage was tried in a copy (6 mV of overshoot at tt) and did not remove the
+       stop of C1. It is not in pc_phases yet.
+   * - C3
+     - The dark count rests on the sign of the PDB-to-IN offset, which mismatch can flip (sample 1
+       counts 2).
+     - misses a locked row
+     - Hold the sign with margin or cancel the offset, print PDB - IN in dark128, state the remaining
+       offset current.
+     - dark128, mismatch run
+     - Open.
+   * - C4
+     - The first 10 nA frame after overload reads 39 against a steady 34 at tt.
+     - breaks function
+     - Trace the 5 counts through IN, PDB and VINT and repair.
+     - overload
+     - Open.
+   * - C5
+     - frame128 takes about 30 minutes on one core with its 0.2 ns step cap, against 15.
+     - erodes the CI budget
+     - Let the step grow once C1 is fixed, and check the counts against a tight run.
+     - frame128 run time
+     - Open, waits for C1.
+   * - C6
+     - doc/block_figures.md gave 0.0 minutes for every run, from file dates that do not span a run.
+     - false figure
+     - Every deck prints ngspice's own analysis time (rusage), and the table is read from that line.
+     - scripts/readme_results.py, the Run times table
+     - Fixed.
+   * - C7
+     - packet's control section called min() with three arguments, so its ss_cold run was void.
+     - breaks verification
+     - Two nested calls.
+     - packet
+     - Fixed in the deck. packet still stops with C1, so its figures are not measured yet.
+   * - C8
+     - gm1 is 0.43 mS at ss_cold against 0.5 mS, and the packet residue is 2.7% to 2.9% against 1%.
+     - erodes margin
+     - Meet the budget, or show with the model that the residue delays charge but loses none.
+     - integrator_loop, packet, the model
+     - Open.
 

@@ -72,5 +72,40 @@ from schematic simulations at the corner named; the run is named where a documen
   between CLK and the counter's clock bridge, and one with 1 ps bridge delays. The packet bench has no
   bridge and still stops, so the bridges are at most part of the cause. The next step is to find the
   node that fails, with every node saved around one reproducer's stop.
-- The packet bench's control section calls min() with three arguments, which ngspice rejects, so its
-  ss_cold run (0.31 mV, 4.10 fC) was voided after the simulation had finished. Not mended yet.
+- The packet bench's control section called min() with three arguments, which ngspice rejects, so its
+  ss_cold run (0.31 mV, 4.10 fC) was voided after the simulation had finished. It now nests two calls.
+- The packet bench held the frame reset low from the start, so its operating point had the integrator
+  open and VINT at 1.01 V, which gmin and source stepping could not solve, and ngspice fell back to a
+  transient operating point. The bench now raises FRST for the first two periods through a kit buffer,
+  as the counter does after reset, so the operating point is that of a frame start with the OTA in unity
+  gain.
+
+## The 'timestep too small' stop
+
+Every whole-circuit transient, and the packet bench, still stops with 'timestep too small' within about
+1 ns after a rising clock edge, once every 5 us to 64 us of simulated time. The cause is not found yet.
+What follows was run outside CI on copies of the decks that signoff wrote (frame128 at ff_hot, which stops
+at 5.00085 us after three minutes, and packet at tt, which stops at 21.8001 us after ten), each change
+alone, each run to its end or its stop:
+
+| Change | frame128, ff_hot | packet, tt |
+|---|---|---|
+| none | stops at 5.00085 us | stops at 21.8001 us (node xbias.vn named) |
+| rppd and rhigh replaced by plain resistors of the same value | stops at 41.6 us | stops at 29.4 us |
+| cap_cmim replaced by plain capacitors of the same value | stops at 63.8 us | stops at 23.8 us |
+| pc_bias replaced by fixed sources at its output voltages | stops at 30.7 us | stops at 6.80 us (node xclock.net1 named) |
+| delay stages of pc_phases at L = 0.5 um with MIM loads (no overshoot) | stops at 40.1 us | not run |
+| KLU in place of the default sparse solver | passed 5.0 us, see below | stops at 29.7 us |
+| itl4 = 100 (ten times the Newton iterations per step) | stops at 5.00085 us, as with none | stops at 21.8001 us, as with none |
+| clock from a sine through two kit buffers, so no source breakpoint | stops at 1.90 us | stops at 10.25 us |
+
+Each change moves the stop or leaves it in place, and none removes it, so none of these elements is the
+cause on its own. Two further facts narrow it. Restarting the packet deck from every node voltage saved
+0.7 ns, 0.15 ns, 0.05 ns and 0 ns before its stop (an operating point with those voltages as initial
+conditions) runs through the stop, so the failure depends on the simulator's history at that instant
+(the integration states and the last Newton iterate), not on the circuit's state. And ten times the
+Newton iterations does not change where it stops, so the step is not merely short of iterations. The
+kit's MOS models are compiled Verilog-A (PSP 103.6 through OSDI), which apply no voltage limiting and
+take their starting point from the last Newton iterate, also after a rejected step, where ngspice's own
+devices start from a prediction. That is the next suspect to test. No option or step cap is counted as a
+fix while the cause is open, and the decks keep the first cut's options.
