@@ -95,7 +95,7 @@ alone, each run to its end or its stop:
 | cap_cmim replaced by plain capacitors of the same value | stops at 63.8 us | stops at 23.8 us |
 | pc_bias replaced by fixed sources at its output voltages | stops at 30.7 us | stops at 6.80 us (node xclock.net1 named) |
 | delay stages of pc_phases at L = 0.5 um with MIM loads (no overshoot) | stops at 40.1 us | not run |
-| KLU in place of the default sparse solver | passed 5.0 us, see below | stops at 29.7 us |
+| KLU in place of the default sparse solver | stops at 46.8 us | stops at 29.7 us |
 | itl4 = 100 (ten times the Newton iterations per step) | stops at 5.00085 us, as with none | stops at 21.8001 us, as with none |
 | clock from a sine through two kit buffers, so no source breakpoint | stops at 1.90 us | stops at 10.25 us |
 
