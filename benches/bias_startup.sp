@@ -102,6 +102,6 @@ echo "vbp_unit_drop_v = $&unit_drop"
 echo "vcn_cascode_source_v = $&ncascode_source"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end

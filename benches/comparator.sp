@@ -196,6 +196,6 @@ echo "kickback_mv = $&kickback_mv"
 echo "cin_ff = $&cin_ff"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end

@@ -22,6 +22,6 @@ echo "dump_count_diff = $&dump_diff_worst"
 echo "vint_end_mv = $&vint_end_mv"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end

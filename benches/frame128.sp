@@ -32,6 +32,6 @@ let power_mw = -1000*supply_current*supply_v
 echo "power_mw = $&power_mw"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end

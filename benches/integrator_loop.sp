@@ -189,6 +189,6 @@ echo "vint_hi_v = $&vint_hi_v"
 echo "pdb_in_hi_mv = $&pdb_in_hi_mv"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end

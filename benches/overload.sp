@@ -29,6 +29,6 @@ echo "over_10na = $&over_10na"
 echo "dump_count_diff = $&dump_diff_worst"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end

@@ -177,6 +177,6 @@ echo "vin_vcm_mv = $&vin_vcm_mv"
 echo "dumps = $&dumps"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end

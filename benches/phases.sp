@@ -224,6 +224,6 @@ echo "pds_width_ns = $&pds_width_ns"
 echo "phases_ua = $&phases_ua"
 
 * report the analysis time for the run record
-rusage totaltime
+rusage time
 .endc
 .end
