@@ -184,7 +184,8 @@ same form. "Run" names where the status was seen.
      - false figure
      - Every deck prints ngspice's own analysis time (rusage), and the table is read from that line.
      - scripts/readme_results.py, the Run times table
-     - Fixed.
+     - Fixed in the decks after run signoff-2026-12-23-ci2, whose table reads "not recorded" because it
+       used a keyword (rusage totaltime) that prints nothing. Not yet seen in a sign-off run.
    * - C7
      - packet's control section called min() with three arguments, so its ss_cold run was void.
      - breaks verification

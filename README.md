@@ -33,7 +33,7 @@ simulation through ngspice's d_cosim with Icarus Verilog.
 ## Results
 
 <!-- results: written by scripts/readme_results.py -->
-Run `signoff-2026-12-23-ci` (`signoff run signoff/photocounter.toml` on commit 2d0df32, 2026-12-23), kept in runs/signoff-2026-12-23-ci/. Every figure comes from transistor-level schematics (no block is drawn yet). Verdict of that run: FAIL.
+Run `signoff-2026-12-23-ci2` (`signoff run signoff/photocounter.toml` on commit b7edd04, 2026-12-23), kept in runs/signoff-2026-12-23-ci2/. Every figure comes from transistor-level schematics (no block is drawn yet). Verdict of that run: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,11 +69,14 @@ Run `signoff-2026-12-23-ci` (`signoff run signoff/photocounter.toml` on commit 2
 | OVER is clear after the first 10 nA frame that follows an overload | at most 0 |  | flag |  |  |  | not measured |
 <!-- end of results -->
 
-That run ended SIGNOFF FAIL because signoff/pending did not yet list its misses. signoff/pending was then
-rewritten from that run's report, and no circuit or bench changed after it. The whole-circuit benches
-(frame128, overload) and the packet bench stop with 'timestep too small' in that run, so their rows are
-not measured yet. doc/block_figures.md lists every figure that the block benches printed in the same
-run, and each run's wall time.
+That run was one whole `.ci/run` in a clean clone with an empty HOME. It ended SIGNOFF OPEN: every row
+that failed is listed in signoff/pending. The whole-circuit benches (frame128, dark128 aside, and
+overload) and the packet bench stop with 'timestep too small' about 1 ns after a rising clock edge, or in
+that run hit their time-outs first because other simulations shared the cores, so their rows are not
+measured yet. doc/design_notes.md records the search for the cause so far. doc/block_figures.md lists
+every figure that the block benches printed in the same run. Its run times read "not recorded",
+because that commit asked ngspice for them with a keyword that prints nothing; the decks now use
+`rusage time`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their
 reasons. CI prints that list after every run.

@@ -1,17 +1,12 @@
 # Block figures
 
-Every figure that the block benches printed in run `signoff-2026-12-23-ci` (commit 2d0df32), read from the
+Every figure that the block benches printed in run `signoff-2026-12-23-ci2` (commit b7edd04), read from the
 benches' ngspice logs by scripts/readme_results.py. Each comes from transistor-level schematics.
 
 ## packet
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| qpkt_fc |  | 4.10421 |  |
-| step_mv |  | 69.3806 |  |
-| residue_pct |  | 2.81777 |  |
-| vin_vcm_mv |  | 0.306613 |  |
-| dumps |  | 108 |  |
 
 ## comparator
 
@@ -83,41 +78,42 @@ benches' ngspice logs by scripts/readme_results.py. Each comes from transistor-l
 
 ## Run times
 
-Wall time of each run in that sign-off run, with the runs sharing 8 cores.
+Analysis time of each run in that sign-off run, from the 'Total analysis time' line that the deck
+prints with rusage, with the runs sharing 8 cores. A run whose log has no such line says so.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| bias_startup | ff_hot | 0.0 |
-| bias_startup | ss_cold | 0.0 |
-| bias_startup | tt | 0.0 |
-| comparator | ff_hot | 0.0 |
-| comparator | ss_cold | 0.0 |
-| comparator | tt | 0.0 |
-| dark128 | ff_hot | 0.0 |
-| dark128 | ss_cold | 0.0 |
-| dark128 | tt | 0.0 |
-| dark128 | tt_sample_1 | 0.0 |
-| dark128 | tt_sample_10 | 0.0 |
-| dark128 | tt_sample_2 | 0.0 |
-| dark128 | tt_sample_3 | 0.0 |
-| dark128 | tt_sample_4 | 0.0 |
-| dark128 | tt_sample_5 | 0.0 |
-| dark128 | tt_sample_6 | 0.0 |
-| dark128 | tt_sample_7 | 0.0 |
-| dark128 | tt_sample_8 | 0.0 |
-| dark128 | tt_sample_9 | 0.0 |
-| frame128 | ff_hot | 0.0 |
-| frame128 | ss_cold | 0.0 |
-| frame128 | tt | 0.0 |
-| integrator_loop | ff_hot | 0.0 |
-| integrator_loop | ss_cold | 0.0 |
-| integrator_loop | tt | 0.0 |
-| overload | ff_hot | 0.0 |
-| overload | ss_cold | 0.0 |
-| overload | tt | 0.0 |
-| packet | ff_hot | 0.0 |
-| packet | ss_cold | 0.0 |
-| packet | tt | 0.0 |
-| phases | ff_hot | 0.0 |
-| phases | ss_cold | 0.0 |
-| phases | tt | 0.0 |
+| bias_startup | ff_hot | not recorded |
+| bias_startup | ss_cold | not recorded |
+| bias_startup | tt | not recorded |
+| comparator | ff_hot | not recorded |
+| comparator | ss_cold | not recorded |
+| comparator | tt | not recorded |
+| dark128 | ff_hot | not recorded |
+| dark128 | ss_cold | not recorded |
+| dark128 | tt | not recorded |
+| dark128 | tt_sample_1 | not recorded |
+| dark128 | tt_sample_10 | not recorded |
+| dark128 | tt_sample_2 | not recorded |
+| dark128 | tt_sample_3 | not recorded |
+| dark128 | tt_sample_4 | not recorded |
+| dark128 | tt_sample_5 | not recorded |
+| dark128 | tt_sample_6 | not recorded |
+| dark128 | tt_sample_7 | not recorded |
+| dark128 | tt_sample_8 | not recorded |
+| dark128 | tt_sample_9 | not recorded |
+| frame128 | ff_hot | not recorded |
+| frame128 | ss_cold | not recorded |
+| frame128 | tt | not recorded |
+| integrator_loop | ff_hot | not recorded |
+| integrator_loop | ss_cold | not recorded |
+| integrator_loop | tt | not recorded |
+| overload | ff_hot | not recorded |
+| overload | ss_cold | not recorded |
+| overload | tt | not recorded |
+| packet | ff_hot | not recorded |
+| packet | ss_cold | not recorded |
+| packet | tt | not recorded |
+| phases | ff_hot | not recorded |
+| phases | ss_cold | not recorded |
+| phases | tt | not recorded |
