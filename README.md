@@ -70,8 +70,8 @@ Run `signoff-2026-12-23-ci2` (`signoff run signoff/photocounter.toml` on commit 
 <!-- end of results -->
 
 That run was one whole `.ci/run` in a clean clone with an empty HOME. It ended SIGNOFF OPEN: every row
-that failed is listed in signoff/pending. The whole-circuit benches (frame128, dark128 aside, and
-overload) and the packet bench stop with 'timestep too small' about 1 ns after a rising clock edge, or in
+that failed is listed in signoff/pending. The whole-circuit benches frame128 and overload, and
+the packet bench, stop with 'timestep too small' about 1 ns after a rising clock edge, or in
 that run hit their time-outs first because other simulations shared the cores, so their rows are not
 measured yet. doc/design_notes.md records the search for the cause so far. doc/block_figures.md lists
 every figure that the block benches printed in the same run. Its run times read "not recorded",
