@@ -7,7 +7,7 @@ iphoto in pdb 0
 .tran 0.5n 12.9u 0 0.2n
 
 .control
-save v(supply) v(xdut.vint) v(xdut.dmp) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
+save v(supply) v(in) v(pdb) v(xdut.vint) v(xdut.dmp) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 run
 meas tran supply_v find v(supply) at=1u
@@ -20,6 +20,16 @@ let distinct_inputs = 0
 echo "dark_counts = $&count_worst"
 echo "dump_count_diff = $&dump_diff_worst"
 echo "vint_end_mv = $&vint_end_mv"
+
+* the photodiode's voltage, PDB less IN, early and late in the frame: its change times the 5 pF junction
+* is charge that the converter counts, and its sign sets the shunt current's
+let pdb_in = v(pdb) - v(in)
+meas tran pdb_in_early avg pdb_in from=0.3u to=0.5u
+meas tran pdb_in_late avg pdb_in from=12.6u to=12.8u
+let pdb_in_early_mv = 1000*pdb_in_early
+let pdb_in_late_mv = 1000*pdb_in_late
+echo "pdb_in_early_mv = $&pdb_in_early_mv"
+echo "pdb_in_late_mv = $&pdb_in_late_mv"
 
 * report the analysis time for the run record
 rusage time

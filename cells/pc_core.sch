@@ -319,12 +319,12 @@ C {lab_pin.sym} 1300 1950 0 0 {name=l185 lab=IN}
 C {lab_pin.sym} 1300 1920 0 0 {name=l186 lab=VSS}
 T {small charge into IN} 1320 1960 0 0 0.2 0.2 {}
 T {start switch} -40 2080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MS l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l187 lab=IN}
 C {lab_pin.sym} -20 2160 0 0 {name=l188 lab=PDS}
 C {lab_pin.sym} 20 2190 0 0 {name=l189 lab=PDB}
 C {lab_pin.sym} 20 2160 0 0 {name=l190 lab=VSS}
-T {empties 5 pF in a few ns} 40 2200 0 0 0.2 0.2 {}
+T {about 1 ns with 5.1 pF, so PDS empties an overload in ten time constants} 40 2200 0 0 0.2 0.2 {}
 T {V_CM replica} -40 2320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MVL l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l191 lab=VDD}

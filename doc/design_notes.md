@@ -82,11 +82,10 @@ from schematic simulations at the corner named; the run is named where a documen
 
 ## The 'timestep too small' stop
 
-Every whole-circuit transient, and the packet bench, still stops with 'timestep too small' within about
-1 ns after a rising clock edge, once every 5 us to 64 us of simulated time. The cause is not found yet.
-What follows was run outside CI on copies of the decks that signoff wrote (frame128 at ff_hot, which stops
-at 5.00085 us after three minutes, and packet at tt, which stops at 21.8001 us after ten), each change
-alone, each run to its end or its stop:
+Every whole-circuit transient, and the packet bench, stopped with 'timestep too small' within about 1 ns
+after a clock edge, once every 5 us to 64 us of simulated time. The first table was run in the first
+session on the C1 repair, on copies of the decks that signoff wrote (frame128 at ff_hot, which stops at
+5.00085 us after three minutes, and packet at tt, which stops at 21.8001 us after ten), each change alone:
 
 | Change | frame128, ff_hot | packet, tt |
 |---|---|---|
@@ -99,13 +98,39 @@ alone, each run to its end or its stop:
 | itl4 = 100 (ten times the Newton iterations per step) | stops at 5.00085 us, as with none | stops at 21.8001 us, as with none |
 | clock from a sine through two kit buffers, so no source breakpoint | stops at 1.90 us | stops at 10.25 us |
 
-Each change moves the stop or leaves it in place, and none removes it, so none of these elements is the
-cause on its own. Two further facts narrow it. Restarting the packet deck from every node voltage saved
-0.7 ns, 0.15 ns, 0.05 ns and 0 ns before its stop (an operating point with those voltages as initial
-conditions) runs through the stop, so the failure depends on the simulator's history at that instant
-(the integration states and the last Newton iterate), not on the circuit's state. And ten times the
-Newton iterations does not change where it stops, so the step is not merely short of iterations. The
-kit's MOS models are compiled Verilog-A (PSP 103.6 through OSDI), which apply no voltage limiting and
-take their starting point from the last Newton iterate, also after a rejected step, where ngspice's own
-devices start from a prediction. That is the next suspect to test. No option or step cap is counted as a
-fix while the cause is open, and the decks keep the first cut's options.
+### Cause
+
+The second session found the mechanism, in the runs recorded in runs/diagnosis-2026-12-23-c1 (outside CI,
+frame128 at ff_hot and at tt, schematic). Three instruments were used: libngspice's step callback, which
+reports every attempted step; ngspice's `ngdebug` flag, which reports a NaN node; and a diagnostic wrapper
+around the kit's compiled PSP and r3_cmc models (kept outside the project) that reports every model
+evaluation whose result is not finite, and the largest node move of each Newton iteration.
+
+1. At 5.000853635 us (ff_hot) the truncation-error control proposes a step of 0.198 ns while the
+   comparator's latch is about to regenerate (VINT 15 mV under VTH). Newton does not converge in that
+   step: in its third iteration the latch nodes (out_a, out_b and the inverters behind them) move by
+   0.9 V, in its sixth by 4 V, and the swing spreads to pc_phases and pc_bias until node voltages of
+   10^8 V are reached, where the kit's PSP model returns NaN. A latch's positive feedback cancels the
+   capacitive term a0*C/h of its Jacobian when the step h is close to a0 times its regeneration time
+   constant (tens of picoseconds here), so a latch that switches inside a long step makes Newton take
+   huge steps. In a copy of the tt deck with 5 ns steps allowed outside the clock edges the same
+   happened to the kit flip-flop of pc_phases, clocked by the slow edge of the delay chain inside a
+   1.04 ns step (21.2582 us).
+2. ngspice then cuts the step by 8 and tries again, but every retry starts Newton from the last iterate
+   of the failed attempt, which is NaN: ngspice's own device models predict their operating point from
+   the accepted time points, while a compiled (OSDI) model takes the last iterate, and the PSP model has
+   no voltage limiting. Every retry fails down to the minimum step, 2.5e-22 s, and the run stops with
+   'cause unrecorded', because a NaN node records no trouble node. The wrapper shows NaN at the inputs
+   of every model evaluation of every retry, and no non-finite result from a finite operating point.
+3. So the stop is not one element but any latch that switches inside a step much longer than its
+   regeneration time constant, turned fatal by the simulator's retry. Any change to the circuit, the
+   options or the solver changes the step sequence and moves the stop, as the table shows. It also
+   explains two older observations: a restart from saved node voltages starts Newton from finite
+   values and runs through, and itl4 = 100 changes nothing because ngspice 45 raises the transient
+   iteration limit to at least 100 anyway.
+
+Copies of the decks run to find a remedy (same run record): windows of breakpoints every 50 ps or 100 ps
+for 3 ns or 2 ns after each clock edge with steps up to 5 ns outside them (ff_hot passes 5.0 us, the
+100 ps grid stops at 46.8 us, the tt copy with 100 ps windows stops at 21.26 us in the flip-flop case
+above); the XSPICE truncation tolerance raised back to ngspice's default with `set xtrtol=7` (tt stops at
+0.056 us).
