@@ -35,6 +35,8 @@ spreset fire preset preset_gate 0 preset_switch
 .csparam supply={vdd}
 .options method=gear reltol=1e-6 vntol=1e-10 abstol=1e-16
 .save v(fire) v(ck) v(inp) i(vmeter) i(vsense)
+* internal nodes, for the rail excursion in the supply current run
+.save v(xcomp.amp_n) v(xcomp.amp_p) v(xcomp.source) v(xcomp.int_a) v(xcomp.int_b) v(xcomp.tail) v(xcomp.top) v(xcomp.out_a) v(xcomp.out_b) v(xcomp.clk_b) v(xcomp.set_n) v(xcomp.reset_n) v(xcomp.fire_b)
 
 .control
 set noaskquit
@@ -167,6 +169,16 @@ meas tran supply_current avg i(vmeter) from=205n to=1005n
 meas tran fourth_rise when v(fire)=$&half rise=4
 set supply_current = "$&supply_current"
 set fourth_rise = "$&fourth_rise"
+* worst excursion of the comparator's own nodes above VDD and below VSS while FIRE toggles
+let above = -1
+let below = -1
+let late_window = time ge 205n
+foreach node xcomp.amp_n xcomp.amp_p xcomp.source xcomp.int_a xcomp.int_b xcomp.tail xcomp.top xcomp.out_a xcomp.out_b xcomp.clk_b xcomp.set_n xcomp.reset_n xcomp.fire_b fire
+  let above = max(above, vecmax(v($node)*late_window) - supply)
+  let below = max(below, -vecmin(v($node)*late_window))
+end
+set above_now = "$&above"
+set below_now = "$&below"
 setplot const
 destroy all
 if $fourth_rise <= 0
@@ -184,6 +196,8 @@ let comparator_ua = $supply_current*1e6
 let trip_offset_mv = 0.5*(trip_up + trip_down)*1e3
 let hysteresis_uv = (trip_down - trip_up)*1e6
 let kickback_mv = kick*1e3
+let above_vdd_mv = 1000*$above_now
+let below_vss_mv = 1000*$below_now
 let cin_ff = cin*1e15
 echo "dec_1mv_ns = $&dec_1mv_ns"
 echo "dec_10uv_ns = $&dec_10uv_ns"
@@ -194,6 +208,8 @@ echo "trip_offset_mv = $&trip_offset_mv"
 echo "hysteresis_uv = $&hysteresis_uv"
 echo "kickback_mv = $&kickback_mv"
 echo "cin_ff = $&cin_ff"
+echo "above_vdd_mv = $&above_vdd_mv"
+echo "below_vss_mv = $&below_vss_mv"
 
 * report the analysis time for the run record
 rusage time

@@ -155,10 +155,15 @@ same form. "Run" names where the status was seen.
      - The long-L delay stages of pc_phases push their outputs up to 0.44 V above the supply at each
        clock edge, and the comparator's int_a and int_b reach 1.485 V at ff_hot.
      - erodes margin
-     - Stages at L = 0.5 um with a MIM load of the same delay, and a bench figure for the excursion.
-     - phases
-     - Open. The sized stage was tried in a copy (6 mV of overshoot at tt) and did not remove the
-       stop of C1. It is not in pc_phases yet.
+     - Delay stages at L = 0.5 um, each timed by a MIM load; the phases and comparator benches print the
+       worst excursion above VDD and below VSS of their nodes.
+     - phases above_vdd_mv, below_vss_mv, kit_ff_above_vdd_mv, kit_ff_below_vss_mv; comparator
+       above_vdd_mv, below_vss_mv
+     - Partly fixed (signoff sim, schematic, commit 97b5678 and later). pc_phases' own nodes stay within
+       112 mV of the rails at the three corners; the internal stack nodes of the kit's flip-flop reach
+       227 mV below VSS and 213 mV above VDD, which is the kit cell's own behaviour. The comparator's
+       preamplifier outputs (amp_n, amp_p) are kicked 116 mV (tt) and 294 mV (ff_hot) above VDD when
+       its second stage resets: open, listed in signoff/pending.
    * - C3
      - The dark count rests on the sign of the PDB-to-IN offset, which mismatch can flip (sample 1
        counts 2).
@@ -170,9 +175,13 @@ same form. "Run" names where the status was seen.
    * - C4
      - The first 10 nA frame after overload reads 39 against a steady 34 at tt.
      - breaks function
-     - Trace the 5 counts through IN, PDB and VINT and repair.
-     - overload
-     - Open.
+     - The start switch (4 um) had a time constant of about 2 ns with the 5.1 pF photodiode, and the
+       start pulse lasted about 10 ns, so e^-5 of the overload charge (about 0.5 V on 5.1 pF, 2.5 pC)
+       stayed on the photodiode, about 5 packets. This cause is worked out from the figures, not seen in
+       a waveform. The switch is now 8 um (about 1 ns) and the pulse 13 ns to 28 ns over the corners,
+       inside the 50 ns reset.
+     - overload recovery_counts
+     - Repaired in the circuit; overload has not completed a run since (C1).
    * - C5
      - frame128 takes about 30 minutes on one core with its 0.2 ns step cap, against 15.
      - erodes the CI budget

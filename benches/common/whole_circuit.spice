@@ -1,9 +1,6 @@
 * Bench around the whole converter
 
-* SG13G2's MOS models stop on 'timestep too small' with the default trapezoidal method
-.options method=gear reltol=1e-3
-* The decks also cap the time step at 0.2 ns, which let a 6 us reproducer of 'timestep too small' run
-* through. Whole frames still stop with it within 2 ns after some rising clock edges.
+.include $ROOT/benches/common/simulator_options.spice
 
 * packet reference, one value at every corner
 .param vref=0.31

@@ -113,6 +113,11 @@ decisions of periods 1 to N - 1 are counted, so the count runs from 0 to N - 1 a
 integrated over (N - 1.5) periods. COUNT, DONE and OVER change at the falling edge of CLK in the last
 period of a frame.
 
+Start-up: ramp the supply and wait for the bias to settle (within 20 us of the end of a 10 us ramp at
+every corner, row bias_startup), then hold RST_N low for at least one clock period and release it. The
+first frame starts at the next clock period and its count is valid. The dark128 bench starts its frame
+this way, from the settled operating point.
+
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus Verilog bridge
