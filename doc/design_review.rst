@@ -145,12 +145,16 @@ same form. "Run" names where the status was seen.
        edge at 5.0 us, and packet at tt stops 0.1 ns into a clock edge at 21.8 us after its operating
        point had failed.
      - breaks verification
-     - Find the element behind each stop and repair it, and make the operating point converge.
-     - frame128, dark128, overload, packet at every corner
-     - Open. The packet bench now starts its frame with a reset, so its operating point converges.
-       The stop itself is not explained: the design notes list eight changes, each run on a copy,
-       that only moved it, and show that it depends on the simulator's history, not the circuit's
-       state.
+     - Cause found (design notes): a gate or latch that switches inside a long step makes Newton
+       diverge until the kit's PSP model returns NaN, and ngspice retries every shorter step from that
+       NaN iterate, because compiled (OSDI) models start from the last iterate and PSP has no voltage
+       limiting. The remedy of the cause is in the tools; the decks cap the step at 0.1 ns, stated once
+       in benches/common/simulator_options.spice, which lowers the rate of the stop. The packet bench
+       starts its frame with a reset, so its operating point converges.
+     - frame128, dark128, overload, packet at every corner; runs/diagnosis-2026-12-23-c1
+     - Open as a 'tool:' item in signoff/pending. In signoff sim runs of this commit before CI, with the
+       0.1 ns cap, frame128 completed at tt, ss_cold and ff_hot, dark128 at the three corners and in its
+       ten mismatch samples, and packet at the three corners; overload still stopped at tt (46.3 us).
    * - C2
      - The long-L delay stages of pc_phases push their outputs up to 0.44 V above the supply at each
        clock edge, and the comparator's int_a and int_b reach 1.485 V at ff_hot.
@@ -169,9 +173,14 @@ same form. "Run" names where the status was seen.
        counts 2).
      - misses a locked row
      - Hold the sign with margin or cancel the offset, print PDB - IN in dark128, state the remaining
-       offset current.
-     - dark128, mismatch run
-     - Open.
+       offset current. A count is 3.7 fC over 12.65 us, 0.29 nA (not pA), so 1 mV across the 500 Mohm
+       shunt is 2 pA, 0.007 count: the shunt current's sign cannot make a count. A change of PDB - IN
+       during the frame moves 5.1 pF times that change onto the summing node, 1.4 mV per count.
+     - dark128 pdb_in_early_mv, pdb_in_late_mv, mismatch run
+     - Open. dark128 prints PDB - IN early and late in its frame and starts as the README's start-up
+       paragraph says. In the same runs the mismatch samples count 0 above +0.8 mV of PDB - IN, 1 from
+       -1.7 mV to +0.3 mV and 2 at -1.9 mV (sample 1), while PDB - IN changes by only about 0.1 mV
+       over the frame; the second count is not traced yet.
    * - C4
      - The first 10 nA frame after overload reads 39 against a steady 34 at tt.
      - breaks function
@@ -181,13 +190,16 @@ same form. "Run" names where the status was seen.
        a waveform. The switch is now 8 um (about 1 ns) and the pulse 13 ns to 28 ns over the corners,
        inside the 50 ns reset.
      - overload recovery_counts
-     - Repaired in the circuit; overload has not completed a run since (C1).
+     - Open. In signoff sim runs before CI, overload at ss_cold read 33 then 31 (2 counts, against at
+       most 1), and at tt it stopped at 46.3 us (C1); at ff_hot it read 36 then 35 (1 count).
    * - C5
      - frame128 takes about 30 minutes on one core with its 0.2 ns step cap, against 15.
      - erodes the CI budget
      - Let the step grow once C1 is fixed, and check the counts against a tight run.
      - frame128 run time
-     - Open, waits for C1.
+     - Open. With the cause of C1 in the tools, the step cannot grow through the quiet part of a period
+       (copies with 5 ns steps there stopped, see C1), and the 0.1 ns cap takes about 50 minutes of one
+       core for frame128 (3002 s at tt, 3082 s at ff_hot, previous netlist).
    * - C6
      - doc/block_figures.md gave 0.0 minutes for every run, from file dates that do not span a run.
      - false figure
@@ -200,9 +212,11 @@ same form. "Run" names where the status was seen.
      - breaks verification
      - Two nested calls.
      - packet
-     - Fixed in the deck. packet still stops with C1, so its figures are not measured yet.
+     - Fixed in the deck. packet completed at the three corners in signoff sim runs before CI (packet
+       charge 3.99 fC tt, 4.19 fC ss_cold, 3.36 fC ff_hot).
    * - C8
-     - gm1 is 0.43 mS at ss_cold against 0.5 mS, and the packet residue is 2.7% to 2.9% against 1%.
+     - gm1 is 0.43 mS at ss_cold against 0.5 mS, and the packet residue is 2.7% to 2.9% against 1% (3.0% to 3.8% in the runs of
+       this commit before CI).
      - erodes margin
      - Meet the budget, or show with the model that the residue delays charge but loses none.
      - integrator_loop, packet, the model

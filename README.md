@@ -127,7 +127,7 @@ everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the cells, builds the counter and runs the five typical 128-clock frames, printing the counts (about half an hour on one core) |
+| `make` | Netlists the cells, builds the counter and runs the five typical 128-clock frames, printing the counts (about 50 minutes on one core) |
 | `make test` | Runs the Python tests, then `signoff run` on every configuration in signoff/ |
 | `scripts/readme_results.py --run NAME` | Copies the last sign-off run into runs/NAME and into the table above |
 

@@ -33,11 +33,25 @@ from schematic simulations at the corner named; the run is named where a documen
   a double-tail stage.
 - Minimum-size latch devices and a 1 um2 input pair gave an offset sigma near 4.5 mV to 4.8 mV. They
   were enlarged. A 40-sample mismatch run at tt gives sigma = 4.15 mV against the 5 mV budget.
+- The preamplifier's diode-loaded outputs (amp_n, amp_p) are kicked 116 mV (tt) to 294 mV (ff_hot)
+  above VDD when the second stage resets (comparator bench, signoff sim, schematic). Not repaired yet.
 
 ## Phases (pc_phases)
 
 - CMB = P1 or (P2 and not DEC) dropped for about 1 ns in each non-overlap gap when DEC was 0. CMB is
   built as P1 or not DEC, which is the same in both phases and stays high through the gaps.
+- The long-L delay stages (L = 1 um to 3.2 um, minimum width) lifted their outputs up to 0.44 V above
+  VDD at ff_hot through their gate-drain capacitance at each clock edge, and their delays moved with
+  every corner. Each stage is now L = 0.5 um and drives a MIM capacitor that sets its delay (3.5 um to
+  8.5 um square). The block's own nodes now stay within 112 mV of the rails at every corner (phases
+  bench, signoff sim, schematic, commit 97b5678); the kit flip-flop's internal stack nodes still reach
+  about 0.22 V outside the rails, which is the kit cell's own behaviour.
+- After two frames at 100 nA the first 10 nA frame read 39 against 34 (overload, tt, run
+  signoff-2026-12-23-ci). Worked out from the sizes, not yet seen in a waveform: the 4 um start switch
+  has a time constant of about 2 ns with the 5.1 pF photodiode and the start pulse lasted about 10 ns,
+  so e^-5 of the 2.5 pC that the overload leaves on the photodiode, about 5 packets, stayed. The switch
+  is now 8 um and the pulse, set by larger MIM loads, lasts 13 ns to 28 ns over the corners (phases
+  bench), still inside the 50 ns reset.
 
 ## Whole circuit
 
@@ -130,7 +144,20 @@ evaluation whose result is not finite, and the largest node move of each Newton 
    iteration limit to at least 100 anyway.
 
 Copies of the decks run to find a remedy (same run record): windows of breakpoints every 50 ps or 100 ps
-for 3 ns or 2 ns after each clock edge with steps up to 5 ns outside them (ff_hot passes 5.0 us, the
-100 ps grid stops at 46.8 us, the tt copy with 100 ps windows stops at 21.26 us in the flip-flop case
-above); the XSPICE truncation tolerance raised back to ngspice's default with `set xtrtol=7` (tt stops at
-0.056 us).
+for 3 ns or 2 ns after each clock edge with steps up to 5 ns outside them (tt stops at 6.96 us and
+21.26 us, ff_hot at 37.5 us and 46.8 us); the XSPICE truncation tolerance raised back to ngspice's
+default with `set xtrtol=7` (tt stops at 0.056 us); reltol = 1e-4 with the 0.2 ns cap, and the first
+cut's reltol with a 0.1 ns cap.
+
+### Remedy in the decks
+
+The repair that would remove the cause lies in the tools (a retry from the last accepted solution, or
+voltage limiting in the compiled model), which the project does not change; it stays open in
+signoff/pending as a 'tool:' item. What the decks can do is keep every switching event inside steps
+short enough that Newton does not diverge. A cap of 0.1 ns on every whole-circuit deck and on packet,
+with the first cut's tolerances, stated once in benches/common/simulator_options.spice, completed
+frame128 at tt and at ff_hot on the previous netlist (3002 s and 3082 s; counts 4, 14, 27, 54 and 106
+at tt), where the 0.2 ns cap had stopped both at 23.1 us and 28.1 us. The cap only lowers the rate of
+the stop and does not remove its cause: each sign-off run shows whether a deck still stops. Its run
+time, about 50 minutes of one core for frame128, stays over the 15 minute budget of C5.
+
