@@ -69,17 +69,15 @@ Run `signoff-2026-12-23-ci2` (`signoff run signoff/photocounter.toml` on commit 
 | OVER is clear after the first 10 nA frame that follows an overload | at most 0 |  | flag |  |  |  | not measured |
 <!-- end of results -->
 
-That run was one whole `.ci/run` in a clean clone with an empty HOME. It ended SIGNOFF OPEN: every row
-that failed is listed in signoff/pending. The whole-circuit benches frame128 and overload, and
-the packet bench, stop with 'timestep too small' about 1 ns after a rising clock edge, or in
-that run hit their time-outs first because other simulations shared the cores, so their rows are not
-measured yet. doc/design_notes.md records the search for the cause so far. doc/block_figures.md lists
-every figure that the block benches printed in the same run. Its run times read "not recorded",
-because that commit asked ngspice for them with a keyword that prints nothing; the decks now use
-`rusage time`.
-
-Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their
-reasons. CI prints that list after every run.
+The table above is still that of run signoff-2026-12-23-ci2. A whole `.ci/run` on a clean clone of
+commit ebab52d (run signoff-2026-12-23-ci3) had not finished when this was written: its frame128 runs
+had completed at the three corners with the same counts as the runs before it, and its overload run at
+ff_hot was still going. The text below describes the decks as they now are. Its whole-circuit decks cap the time step at 0.1 ns
+(benches/common/simulator_options.spice): ngspice retries a rejected step from a diverged Newton
+iterate, which the kit's compiled MOS model turns into NaN, and the cap lowers the rate at which that
+ends a run without removing it (doc/design_notes.md). In runs before CI frame128 took about an hour of one
+core at each corner against the 15 minute budget; the overload bench still stopped at tt. The typical
+five frames count 4, 14, 27, 54 and 106. doc/block_figures.md is still from run signoff-2026-12-23-ci2.
 
 ## Ports
 
