@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COUNTER := build/rtl/pc_frame_counter.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl frames test pytest signoff clean
+.PHONY: all netlist rtl layout plots frames test pytest signoff clean
 
 all: frames
 
@@ -13,6 +13,23 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch scripts/netlist_cell
 	scripts/netlist_cell $< build/netlist
+
+# pc_core drawn, and the schematic that its layout is compared with: the estimated wire loads
+# (cparasitic) are left out of that one, as the extraction gives the drawn wires
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/pc_core.gds build/netlist/pc_core_drawn.spice
+
+build/layout/pc_core.gds: layout/pc_core.tcl
+	@mkdir -p $(dir $@)
+	LAYOUT_DIR=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+build/netlist/pc_core_drawn.spice: build/netlist/pc_core.spice
+	grep -v ' cparasitic ' $< > $@
+
+# The datasheet's picture of the drawn core (committed; made from the layout by this target)
+plots: build/layout/pc_core.gds
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=doc/pc_core_layout.png
 
 rtl: $(COUNTER)
 
@@ -29,7 +46,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

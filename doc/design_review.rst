@@ -180,7 +180,10 @@ same form. "Run" names where the status was seen.
      - Open. dark128 prints PDB - IN early and late in its frame and starts as the README's start-up
        paragraph says. In the same runs the mismatch samples count 0 above +0.8 mV of PDB - IN, 1 from
        -1.7 mV to +0.3 mV and 2 at -1.9 mV (sample 1), while PDB - IN changes by only about 0.1 mV
-       over the frame; the second count is not traced yet.
+       over the frame; the second count is not traced yet. The drawn core (layout/pc_core.tcl) places
+       the V_CM and PDB replica units in the middle of the input device's units in each of the four
+       stacked rows; the mismatch run still uses the schematic, whose mismatch does not depend on
+       placement.
    * - C4
      - The first 10 nA frame after overload reads 39 against a steady 34 at tt.
      - breaks function

@@ -2,6 +2,7 @@
 """Copy the results of the last sign-off run into runs/, the README's results table and doc/block_figures.md."""
 
 import argparse
+import json
 import re
 import shutil
 import subprocess
@@ -20,6 +21,7 @@ END = "<!-- end of results -->"
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="photocounter", help="configuration name under build/signoff")
+    parser.add_argument("--core", default="pc_core", help="configuration name of the drawn core")
     parser.add_argument("--run", required=True, help="name of the run folder to make under runs/")
     args = parser.parse_args()
 
@@ -45,12 +47,37 @@ def main():
     if BEGIN not in text or END not in text:
         print("readme_results: README.md has no results markers", file=sys.stderr)
         return 1
+    core = Path("build/signoff") / args.core
+    core_table, core_report = core / "spec/table.md", core / "report.json"
+    for path in (core_table, core_report):
+        if not path.is_file():
+            print(f"readme_results: {path} is missing; run signoff on {args.core} first", file=sys.stderr)
+            return 1
+    shutil.copy(core_table, record / f"{args.core}_table.md")
+    core_json = json.loads(core_report.read_text())
+    figures = core_json.get("figures", {})
+    area, wiring = figures.get(f"{args.core}.area_um2"), figures.get(f"{args.core}.wiring_fF")
+    if area is None or wiring is None:
+        print(f"readme_results: {core_report} has no area or wiring figure", file=sys.stderr)
+        return 1
+    checks = core_json.get("checks", {})
+    drawn = []
+    for name in ("drc", "lvs", "pex"):
+        items = checks.get(name, {}).get("items", [])
+        text = "; ".join(f"{i['name']}: {i['text']}" for i in items) or "no item"
+        drawn.append(f"{name.upper()} {checks.get(name, {}).get('status', 'not run')} ({text})")
     body = (
         f"{BEGIN}\n"
         f"Run `{args.run}` (`signoff run signoff/{args.config}.toml` on commit {commit}, {date.today()}), "
-        f"kept in runs/{args.run}/. Every figure comes from transistor-level schematics "
-        f"(no block is drawn yet). Verdict of that run: {verdict[1] if verdict else 'unknown'}.\n\n"
-        f"{table.read_text().strip()}\n"
+        f"kept in runs/{args.run}/. Every figure of this table comes from transistor-level schematics: "
+        f"the whole-circuit and block benches do not use the drawn core yet. "
+        f"Verdict of that run: {verdict[1] if verdict else 'unknown'}.\n\n"
+        f"{table.read_text().strip()}\n\n"
+        f"The drawn core, `signoff run signoff/{args.core}.toml` in the same run: verdict "
+        f"{core_json.get('verdict', 'unknown')}; {', '.join(drawn)}; area "
+        f"{area:.0f} um2, {wiring:.0f} fF of extracted wiring capacitance. Its row simulates the "
+        f"extracted {args.core} with the other cells of its bench as schematics.\n\n"
+        f"{core_table.read_text().strip()}\n"
         f"{END}"
     )
     head, rest = text.split(BEGIN, 1)

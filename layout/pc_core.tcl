@@ -1,0 +1,296 @@
+# pc_core drawn from the kit's device generators (Magic, IHP SG13G2)
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pc_core.tcl
+#
+# writes build/layout/pc_core.gds (or $LAYOUT_DIR/pc_core.gds). Nothing it writes is committed.
+#
+# Floor plan, top to bottom: the PMOS loads and cascodes, the NMOS cascodes, the input devices, the
+# input sinks and the switches, then the capacitors. Each transistor row has a wiring channel below it
+# for its sources, drains and guard ring (Metal2 down to a Metal3 track) and one above it for its gates
+# (Metal2 up to a Metal3 track). A net with tracks in more than one place is joined by one Metal4
+# column on the right. Every device sits in its own guard ring (NMOS rings to VSS, PMOS rings to VDD).
+#
+# Matching: the V_CM and PDB replica units (MV*, MP*) sit in the middle of the input device's units in
+# each of the four stacked rows, so that they share the input stack's centroid (first-cut review C3).
+# The four C_f units and the C_cup unit are one row of equal cap_cmim units with a dummy at each end, in
+# the order D CF CF CUP CF CF D, so that C_f and C_cup share their centroid.
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+drc off
+snap internal
+load pc_core -silent
+
+# ---------------------------------------------------------------- what is drawn
+# transistor: name type w(um, one finger) l(um) fingers drain source gate
+# Parallel units of the schematic are drawn as fingers of one device (LVS merges them); the
+# schematic's per-unit comment gives the reason for each size.
+set rows {
+  {
+    {ML_L  pmos 4 2    3 load     VDD      VBP}
+    {MVL   pmos 4 2    1 vcm_load VDD      VBP}
+    {MPL   pmos 4 2    1 pdb_load VDD      VBP}
+    {ML_R  pmos 4 2    3 load     VDD      VBP}
+    {MC_L  pmos 4 0.5  3 VINT     load     VCP}
+    {MVC   pmos 4 0.5  1 vcm_top  vcm_load VCP}
+    {MPC   pmos 4 0.5  1 PDB      pdb_load VCP}
+    {MC_R  pmos 4 0.5  3 VINT     load     VCP}
+    {MFBP  pmos 1 0.13 1 VINT     x        FBB}
+    {MRTP  pmos 1 0.13 1 VTH      x        RTHB}
+    {MDP1  pmos 10 10  1 VDD      VDD      PDB}
+    {MDP2  pmos 10 10  1 VDD      VDD      PDB}
+  }
+  {
+    {MKU_L nmos 4 0.5  6 VINT     casc     VCN}
+    {MVKU  nmos 4 0.5  2 vcm_top  vcm_casc VCN}
+    {MPKU  nmos 4 0.5  2 PDB      pdb_casc VCN}
+    {MKU_R nmos 4 0.5  6 VINT     casc     VCN}
+    {MK_L  nmos 4 0.5  3 casc     drain    VCN}
+    {MVK   nmos 4 0.5  1 vcm_casc vcm_drain VCN}
+    {MPK   nmos 4 0.5  1 pdb_casc pdb_drain VCN}
+    {MK_R  nmos 4 0.5  3 casc     drain    VCN}
+  }
+  {
+    {MU_L  nmos 8 0.5 12 drain     low     IN}
+    {MVU   nmos 8 0.5  4 vcm_drain vcm_low vcm}
+    {MPU   nmos 8 0.5  4 pdb_drain pdb_low PDB}
+    {MU_R  nmos 8 0.5 12 drain     low     IN}
+  }
+  {
+    {MI_L  nmos 4 0.5  6 low      VSS  IN}
+    {MVI   nmos 4 0.5  2 vcm_low  VSS  vcm}
+    {MPI   nmos 4 0.5  2 pdb_low  VSS  PDB}
+    {MI_R  nmos 4 0.5  6 low      VSS  IN}
+    {MFBN  nmos 1 0.13 1 x        VINT FB}
+    {MRTN  nmos 1 0.13 1 x        VTH  RTH}
+    {MT1   nmos 0.5 0.13 1 IN     mid  RUG}
+    {MT2   nmos 0.5 0.13 1 mid    VINT RUG}
+    {MT3   nmos 0.5 0.13 1 mid    vcm  RUGB}
+    {MA1   nmos 0.5 0.13 1 pa     VSS  P1}
+    {MA2   nmos 0.5 0.13 1 pa     VREF P2}
+    {MB1   nmos 0.5 0.13 1 pb     vcm  CMB}
+    {MB2   nmos 0.5 0.13 1 pb     IN   DMP}
+    {MS    nmos 8 0.13 1 IN       PDB  PDS}
+    {MVF   nmos 1 1    1 VDD      vcm  vcm_top}
+    {MVS   nmos 3 1    1 vcm      VSS  vcm}
+  }
+}
+# capacitor: name side(um) top-plate bottom-plate
+set caps {
+  {DL   2.78 VSS     VSS}
+  {CF1  2.78 IN      x}
+  {CF2  2.78 IN      x}
+  {CCUP 2.78 pb      pa}
+  {CF3  2.78 IN      x}
+  {CF4  2.78 IN      x}
+  {DR   2.78 VSS     VSS}
+  {CVZ  20   vcm_top VSS}
+}
+set ports {VDD VSS IN PDB VREF VTH VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS}
+
+# ---------------------------------------------------------------- drawing helpers
+set pitch 0.56        ;# track and column pitch: 0.2 um wire, via pads 0.29 um, 0.21 um space
+set gap 2.0           ;# between guard rings of neighbouring devices
+set margin 0.9        ;# from a device's wells and implants to the first track
+
+proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc rect {layer x1 y1 x2 y2} {
+  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  paint $layer
+}
+# a via of layer n (1 to 4) at x y: a 0.2 um cut square (Magic draws the 0.19 um cut inside it), the
+# lower metal pad long along "v" (vertical) or "h", the upper metal pad long the other way
+proc via {n x y dir} {
+  set lo [expr {$n == 1 ? "m1" : "m$n"}]
+  set hi "m[expr {$n + 1}]"
+  set e [expr {$n == 1 ? 0.105 : 0.1}]
+  if {$dir eq "v"} {
+    rect $lo [expr {$x - $e}] [expr {$y - 0.145}] [expr {$x + $e}] [expr {$y + 0.145}]
+    rect $hi [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+  } else {
+    rect $lo [expr {$x - 0.145}] [expr {$y - $e}] [expr {$x + 0.145}] [expr {$y + $e}]
+    rect $hi [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+  }
+  rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc lunion {a b} { foreach x $b { if {$x ni $a} { lappend a $x } }; return $a }
+
+# ring height and width of a generated transistor (guard ring centre lines), gate contacts top and bottom
+proc ring_h {w} { return [expr {$w + 1.18}] }
+proc ring_w {l nf} { return [expr {1.02 + $nf * ($l + 0.38)}] }
+proc body {type} { return [expr {$type eq "pmos" ? "VDD" : "VSS"}] }
+
+# nets that each row sends down (drains, sources, rings) and up (gates)
+set down {}; set up {}
+foreach row $rows {
+  set d {}; set u {}
+  foreach dev $row {
+    lassign $dev name type w l nf dn sn gn
+    set d [lunion $d [list $dn $sn [body $type]]]
+    set u [lunion $u [list $gn]]
+  }
+  lappend down $d; lappend up $u
+}
+set capnets {}
+foreach c $caps { set capnets [lunion $capnets [lrange $c 2 3]] }
+
+# ---------------------------------------------------------------- floor plan, bottom up
+# channel k lies above row k (rows numbered from the top, the capacitors are row 4): its lower tracks
+# take the gates of row k (or the capacitors), its upper tracks the drains and sources of row k-1.
+set nrows [llength $rows]
+set capside 0
+foreach c $caps { set capside [expr {max($capside, [lindex $c 1] + 1.2)}] }
+set rowy($nrows) 0.0
+set rowtop($nrows) [expr {$capside + 2.2}]
+for {set k $nrows} {$k >= 0} {incr k -1} {
+  set lower [expr {$k == $nrows ? $capnets : [lindex $up $k]}]
+  set upper [expr {$k == 0 ? {} : [lindex $down [expr {$k - 1}]]}]
+  set y [expr {$rowtop($k) + $margin}]
+  foreach net $lower { set track($k,lo,$net) [g $y]; set y [expr {$y + $pitch}] }
+  foreach net $upper { set track($k,hi,$net) [g $y]; set y [expr {$y + $pitch}] }
+  if {$k == 0} { break }
+  set h 0
+  foreach dev [lindex $rows [expr {$k - 1}]] { set h [expr {max($h, [ring_h [lindex $dev 2]])}] }
+  set rowy([expr {$k - 1}]) [g [expr {$y - $pitch + $margin + 0.46}]]
+  set rowtop([expr {$k - 1}]) [expr {$rowy([expr {$k - 1}]) + $h + 0.46}]
+}
+
+# every place where a net reaches a track: net -> list of {x channel group}
+array set reach {}
+proc reach {net x k grp} { lappend ::reach($net) [list $x $k $grp] }
+
+# ---------------------------------------------------------------- transistors
+set right 0
+for {set r 0} {$r < $nrows} {incr r} {
+  set x 0.0
+  set y0 $rowy($r)
+  foreach dev [lindex $rows $r] {
+    lassign $dev name type w l nf dn sn gn
+    set p [sg13g2::sg13_lv_${type}_defaults]
+    dict set p w $w; dict set p l $l; dict set p nf $nf
+    dict set p guard 1; dict set p conn_gates 1; dict set p topc 1; dict set p botc 1
+    # the generator's own terminal vias break M2 spacing and area rules; this script draws them
+    dict set p viasrc 0; dict set p viadrn 0; dict set p viagate 0
+    box [g $x]um [g $y0]um [g $x]um [g $y0]um
+    magic::gencell sg13g2::sg13_lv_$type $name {*}$p
+    set hr [ring_h $w]
+    set ymid [expr {$y0 + $hr / 2.0}]
+    set ygate [expr {$y0 + $hr - 0.37}]
+    # drains (even stripes) and sources (odd stripes), down to channel r+1
+    for {set i 0} {$i <= $nf} {incr i} {
+      set xs [expr {$x + 0.51 + $i * ($l + 0.38)}]
+      set net [expr {$i % 2 ? $sn : $dn}]
+      via 1 $xs $ymid v
+      set yt $track([expr {$r + 1}],hi,$net)
+      rect m2 [expr {$xs - 0.1}] $yt [expr {$xs + 0.1}] $ymid
+      via 2 $xs $yt v
+      reach $net $xs [expr {$r + 1}] hi
+    }
+    # guard ring, from its left side down to channel r+1
+    set b [body $type]
+    via 1 $x $ymid v
+    set yt $track([expr {$r + 1}],hi,$b)
+    rect m2 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $ymid
+    via 2 $x $yt v
+    reach $b $x [expr {$r + 1}] hi
+    # gate, from its top contact up to channel r; single contacts get Metal1 for the minimum area
+    set xg [expr {$x + 0.51 + ($l + 0.38) / 2.0}]
+    if {$nf == 1} {
+      rect m1 [expr {$xg - 0.285}] [expr {$ygate - 0.08}] [expr {$xg + 0.285}] [expr {$ygate + 0.08}]
+      set yb [expr {$y0 + 0.37}]
+      rect m1 [expr {$xg - 0.285}] [expr {$yb - 0.08}] [expr {$xg + 0.285}] [expr {$yb + 0.08}]
+    }
+    via 1 $xg $ygate h
+    set yt $track($r,lo,$gn)
+    rect m2 [expr {$xg - 0.1}] $ygate [expr {$xg + 0.1}] $yt
+    via 2 $xg $yt v
+    reach $gn $xg $r lo
+    set x [expr {$x + [ring_w $l $nf] + $gap}]
+  }
+  set right [expr {max($right, $x)}]
+}
+
+# ---------------------------------------------------------------- capacitors
+# Bottom plate (Metal5): Via4 on the plate's margin, Metal4 up to the channel. Top plate: TopMetal1
+# north out of the plate, TopVia1 to a Metal5 island, Via4, Metal4 up to the channel. The tops of the
+# plates are aligned under the channel, so that the small units have short leads.
+set x 0.0
+set k $nrows
+foreach c $caps {
+  lassign $c name side top bot
+  set p [sg13g2::cap_cmim_defaults]
+  dict set p w $side; dict set p l $side
+  set wc [expr {$side + 1.2}]
+  box [g $x]um [g [expr {$capside - $wc}]]um [g $x]um [g [expr {$capside - $wc}]]um
+  magic::gencell sg13g2::cap_cmim $name {*}$p
+  set wc [expr {$side + 1.2}]
+  set yb [g [expr {$capside - $wc}]]
+  set xc [expr {$x + $wc / 2.0}]
+  set yc [expr {$yb + $wc / 2.0}]
+  # bottom plate
+  set xb [expr {$x + $wc - 0.5}]
+  via 4 $xb $yc h
+  set yt $track($k,lo,$bot)
+  rect m4 [expr {$xb - 0.1}] $yc [expr {$xb + 0.1}] $yt
+  via 3 $xb $yt h
+  reach $bot $xb $k lo
+  # top plate
+  set yv [expr {$yb + $wc + 1.0}]
+  rect m6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$yv + 0.82}]
+  rect m5 [expr {$xc - 0.45}] [expr {$yv - 0.45}] [expr {$xc + 0.45}] [expr {$yv + 0.45}]
+  rect via5 [expr {$xc - 0.31}] [expr {$yv - 0.31}] [expr {$xc + 0.31}] [expr {$yv + 0.31}]
+  via 4 $xc $yv h
+  set yt $track($k,lo,$top)
+  rect m4 [expr {$xc - 0.1}] $yv [expr {$xc + 0.1}] $yt
+  via 3 $xc $yt h
+  reach $top $xc $k lo
+  set x [expr {$x + $wc + 1.2}]
+}
+set right [expr {max($right, $x)}]
+
+# ---------------------------------------------------------------- tracks and columns
+set col [expr {$right + 1.0}]
+foreach net [lsort [array names reach]] {
+  # group the reaches by track
+  array unset t
+  foreach rch $reach($net) {
+    lassign $rch xr k grp
+    lappend t($k,$grp) $xr
+  }
+  set keys [array names t]
+  set multi [expr {[llength $keys] > 1}]
+  if {$multi} { set xc [g $col]; set col [expr {$col + $pitch}] }
+  set ys {}
+  foreach key $keys {
+    lassign [split $key ,] k grp
+    set yt $track($k,$grp,$net)
+    set xs [lsort -real $t($key)]
+    set x1 [lindex $xs 0]
+    set x2 [expr {$multi ? $xc : max([lindex $xs end], $x1 + 1.0)}]
+    rect m3 [expr {$x1 - 0.1}] [expr {$yt - 0.1}] [expr {$x2 + 0.1}] [expr {$yt + 0.1}]
+    if {$multi} { via 3 $xc $yt h }
+    lappend ys $yt
+  }
+  set ys [lsort -real $ys]
+  if {$multi} {
+    rect m4 [expr {$xc - 0.1}] [expr {[lindex $ys 0] - 0.3}] [expr {$xc + 0.1}] [expr {[lindex $ys end] + 0.3}]
+  }
+  # port label, on the column or on the single track
+  if {$net in $ports} {
+    if {$multi} {
+      box [g [expr {$xc - 0.1}]]um [g [lindex $ys end]]um [g [expr {$xc + 0.1}]]um [g [expr {[lindex $ys end] + 0.1}]]um
+      label $net c metal4
+    } else {
+      set yt [lindex $ys 0]
+      box [g [expr {$x2 - 0.1}]]um [g [expr {$yt - 0.1}]]um [g [expr {$x2 + 0.1}]]um [g [expr {$yt + 0.1}]]um
+      label $net c metal3
+    }
+    port make
+  }
+}
+foreach net $ports { if {![info exists reach($net)]} { error "port $net is not drawn" } }
+
+select top cell
+puts "pc_core: [box width] x [box height] internal units"
+gds write $out/pc_core.gds
+quit -noprompt

@@ -79,6 +79,18 @@ ends a run without removing it (doc/design_notes.md). In runs before CI frame128
 core at each corner against the 15 minute budget; the overload bench still stopped at tt. The typical
 five frames count 4, 14, 27, 54 and 106. doc/block_figures.md is still from run signoff-2026-12-23-ci2.
 
+## Drawn core
+
+![pc_core as drawn](doc/pc_core_layout.png)
+
+pc_core as layout/pc_core.tcl draws it (picture made by `make plots`). From the top: the PMOS loads and
+cascodes, the NMOS cascodes, the input devices, the input sinks with the switches, then the capacitor
+row (dummy, C_f, C_f, C_cup, C_f, C_f, dummy) and the V_CM decoupling capacitor. The V_CM and PDB
+replica units sit in the middle of the input device's units in each stacked row. Each transistor row
+has a wiring channel below it for drains, sources and guard ring, and one above it for gates; the
+Metal4 columns on the right join a net's tracks. The whole-circuit rows in the table above still use
+the schematic; the drawn core is judged in signoff/pc_core.toml (see its figures above).
+
 ## Ports
 
 | Port | Direction | Function |
@@ -119,14 +131,16 @@ this way, from the settled operating point.
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus Verilog bridge
-(ivlng), xschem, Icarus Verilog, Python 3 and the sign-off command `signoff`, which the project relies on
+(ivlng), xschem, Icarus Verilog, Magic (which draws the core), Python 3 and the sign-off command `signoff`, which the project relies on
 for every check. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the cells, builds the counter and runs the five typical 128-clock frames, printing the counts (about 50 minutes on one core) |
-| `make test` | Runs the Python tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | Runs the Python tests, draws pc_core, then `signoff run` on every configuration in signoff/ |
+| `make layout` | Draws pc_core with Magic (layout/pc_core.tcl) into build/layout/pc_core.gds |
+| `make plots` | Redraws doc/pc_core_layout.png from that layout with KLayout |
 | `scripts/readme_results.py --run NAME` | Copies the last sign-off run into runs/NAME and into the table above |
 
 CI runs `.ci/run`, which installs the Python packages, builds everything from source, runs `make test`
@@ -138,11 +152,13 @@ and prints signoff/pending.
 |---|---|
 | cells/ | xschem leaf cells: pc_bias, pc_core, pc_comparator, pc_phases |
 | spice/ | photocounter.spice, the hand-written top level |
+| layout/ | pc_core.tcl, the Magic script that draws the core |
 | rtl/ | pc_frame_counter.sv |
 | benches/ | ngspice testbenches, one per figure group |
 | photocounter/ | Python measurements (endpoint-line linearity, frame figures) |
-| signoff/ | sign-off configuration, the locked specification rows and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations (photocounter.toml for the converter, pc_core.toml for the drawn core), the locked specification rows and the pending list |
+| tests/ | pytest tests of the Python measurements; tests/faults/ holds the planted faults, patches that signoff applies to a copy |
+| doc/ | design review, design notes, block figures and the picture of the drawn core |
 | runs/ | records of sign-off runs named in the documents |
 
 The design follows the cup-and-bucket converter of C. E. Crowder, "A Low-Power, Laser-Based Delta-Sigma

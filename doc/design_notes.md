@@ -161,3 +161,29 @@ at tt), where the 0.2 ns cap had stopped both at 23.1 us and 28.1 us. The cap on
 the stop and does not remove its cause: each sign-off run shows whether a deck still stops. Its run
 time, about 50 minutes of one core for frame128, stays over the 15 minute budget of C5.
 
+
+## Layout (pc_core)
+
+The core is drawn by layout/pc_core.tcl with Magic's generators for the kit's sg13_lv MOS and
+cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml` or `signoff sim` on
+2026-12-23, on the extracted core, or from the kit's KLayout deck run by hand on trial cells.
+
+- The generator's own terminal vias (viasrc, viadrn, viagate) left Metal2 pads closer than 0.21 um
+  to each other (M2.b) and below the Metal2 minimum area (M2.d). They are turned off; the script draws
+  one Via1 on each source, drain, gate contact and guard ring, and the wires start from those.
+- A guard ring with a gate contact at the top only put pSD within 0.3 um of the NMOS gate's bottom
+  end (pSD.j) and left the PMOS gate short of its 0.3 um pSD enclosure (pSD.i). Every device now has
+  gate contacts at both ends, which moves the ring away from the gate ends.
+- A lone gate contact of a single-finger device is 0.26 um by 0.16 um of Metal1, under the minimum area
+  (M1.d). The script widens both contacts' Metal1 to 0.57 um along the contact row.
+- The kit's via procedures read the box size in Magic's current units, which a generator call changes,
+  so every via was refused ("Via1 width must be at least 0.2um"). The script paints its own vias.
+- Extracted wire capacitance is far above the schematic's estimates: IN carries 121 fF (estimate
+  10 fF), VINT 85 fF (5 fF), x 72 fF (3 fF), pa and pb 31 fF and 30 fF (2 fF each), mostly the long
+  Metal3 tracks and Metal4 columns of the channel wiring. IN's 121 fF is small beside the photodiode's
+  5 pF. IN to x (14 fF) adds to C_f (four units of about 14 fF), which shrinks the integrator's step per
+  packet but not the packet. pb's 30 fF is charged to V_CM and dumped onto IN, which moves 30 fF times
+  V_IN - V_CM (0.16 mV at tt), about 0.005 fC per packet against 3.7 fC. Clock lines couple at most
+  0.15 fF into IN (from PDS), and each edge's charge is returned by the opposite edge. The loop's phase
+  margin on the extracted core with schematic bias and comparator is 111.7 deg at tt, 105.9 deg at
+  ss_cold and 116.2 deg at ff_hot (signoff run). The whole-circuit benches have not yet been run on the extraction.
