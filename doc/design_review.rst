@@ -180,7 +180,14 @@ same form. "Run" names where the status was seen.
      - Open. dark128 prints PDB - IN early and late in its frame and starts as the README's start-up
        paragraph says. In the same runs the mismatch samples count 0 above +0.8 mV of PDB - IN, 1 from
        -1.7 mV to +0.3 mV and 2 at -1.9 mV (sample 1), while PDB - IN changes by only about 0.1 mV
-       over the frame; the second count is not traced yet. The drawn core (layout/pc_core.tcl) places
+       over the frame. Cause found (runs/diagnosis-2026-12-23-c3, copies of the sample 1 deck): the decks
+       release RST_N after 120 ns, before the integrator has once closed in unity gain (FRST rises at
+       the first falling clock edge, RUG is FRST and CLK), so IN steps by about 5 mV in period 0; the
+       photodiode couples the step onto PDB, and PDB's return over several hundred nanoseconds after
+       period 0 moves about 1.5 packets of counted charge, in proportion to the replica offset. With
+       RST_N held for 5.02 us the same sample counts 0 at the same -2 mV offset. Repair not made yet:
+       a reset of several microseconds before the first frame, in the README's start-up and in every
+       whole-circuit deck. The drawn core (layout/pc_core.tcl) places
        the V_CM and PDB replica units in the middle of the input device's units in each of the four
        stacked rows; the mismatch run still uses the schematic, whose mismatch does not depend on
        placement.

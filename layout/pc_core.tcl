@@ -157,7 +157,14 @@ for {set k $nrows} {$k >= 0} {incr k -1} {
 
 # every place where a net reaches a track: net -> list of {x channel group}
 array set reach {}
-proc reach {net x k grp} { lappend ::reach($net) [list $x $k $grp] }
+# a vertical lead of a net from y to its track in channel k (group lo or hi), on Metal2 with a Via2 at
+# the track, or on Metal4 with a Via3
+proc lead {net x y k grp layer} {
+  set yt $::track($k,$grp,$net)
+  rect $layer [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]
+  if {$layer eq "m2"} { via 2 $x $yt v } else { via 3 $x $yt h }
+  lappend ::reach($net) [list $x $k $grp]
+}
 
 # ---------------------------------------------------------------- transistors
 set right 0
@@ -181,18 +188,12 @@ for {set r 0} {$r < $nrows} {incr r} {
       set xs [expr {$x + 0.51 + $i * ($l + 0.38)}]
       set net [expr {$i % 2 ? $sn : $dn}]
       via 1 $xs $ymid v
-      set yt $track([expr {$r + 1}],hi,$net)
-      rect m2 [expr {$xs - 0.1}] $yt [expr {$xs + 0.1}] $ymid
-      via 2 $xs $yt v
-      reach $net $xs [expr {$r + 1}] hi
+      lead $net $xs $ymid [expr {$r + 1}] hi m2
     }
     # guard ring, from its left side down to channel r+1
     set b [body $type]
     via 1 $x $ymid v
-    set yt $track([expr {$r + 1}],hi,$b)
-    rect m2 [expr {$x - 0.1}] $yt [expr {$x + 0.1}] $ymid
-    via 2 $x $yt v
-    reach $b $x [expr {$r + 1}] hi
+    lead $b $x $ymid [expr {$r + 1}] hi m2
     # gate, from its top contact up to channel r; single contacts get Metal1 for the minimum area
     set xg [expr {$x + 0.51 + ($l + 0.38) / 2.0}]
     if {$nf == 1} {
@@ -201,10 +202,7 @@ for {set r 0} {$r < $nrows} {incr r} {
       rect m1 [expr {$xg - 0.285}] [expr {$yb - 0.08}] [expr {$xg + 0.285}] [expr {$yb + 0.08}]
     }
     via 1 $xg $ygate h
-    set yt $track($r,lo,$gn)
-    rect m2 [expr {$xg - 0.1}] $ygate [expr {$xg + 0.1}] $yt
-    via 2 $xg $yt v
-    reach $gn $xg $r lo
+    lead $gn $xg $ygate $r lo m2
     set x [expr {$x + [ring_w $l $nf] + $gap}]
   }
   set right [expr {max($right, $x)}]
@@ -223,27 +221,20 @@ foreach c $caps {
   set wc [expr {$side + 1.2}]
   box [g $x]um [g [expr {$capside - $wc}]]um [g $x]um [g [expr {$capside - $wc}]]um
   magic::gencell sg13g2::cap_cmim $name {*}$p
-  set wc [expr {$side + 1.2}]
   set yb [g [expr {$capside - $wc}]]
   set xc [expr {$x + $wc / 2.0}]
   set yc [expr {$yb + $wc / 2.0}]
   # bottom plate
   set xb [expr {$x + $wc - 0.5}]
   via 4 $xb $yc h
-  set yt $track($k,lo,$bot)
-  rect m4 [expr {$xb - 0.1}] $yc [expr {$xb + 0.1}] $yt
-  via 3 $xb $yt h
-  reach $bot $xb $k lo
+  lead $bot $xb $yc $k lo m4
   # top plate
   set yv [expr {$yb + $wc + 1.0}]
   rect m6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$yv + 0.82}]
   rect m5 [expr {$xc - 0.45}] [expr {$yv - 0.45}] [expr {$xc + 0.45}] [expr {$yv + 0.45}]
   rect via5 [expr {$xc - 0.31}] [expr {$yv - 0.31}] [expr {$xc + 0.31}] [expr {$yv + 0.31}]
   via 4 $xc $yv h
-  set yt $track($k,lo,$top)
-  rect m4 [expr {$xc - 0.1}] $yv [expr {$xc + 0.1}] $yt
-  via 3 $xc $yt h
-  reach $top $xc $k lo
+  lead $top $xc $yv $k lo m4
   set x [expr {$x + $wc + 1.2}]
 }
 set right [expr {max($right, $x)}]

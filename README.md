@@ -128,6 +128,13 @@ every corner, row bias_startup), then hold RST_N low for at least one clock peri
 first frame starts at the next clock period and its count is valid. The dark128 bench starts its frame
 this way, from the settled operating point.
 
+Known limit of this start (first-cut review C3, open): with only one or two clock periods of reset the
+integrator has not yet closed once, so IN steps by a few millivolts at the start of the first frame and
+PDB's slow return after it adds up to about 2 counts to that frame, in proportion to the PDB replica's
+offset (mismatch sample 1 counted 2 in the dark). Holding RST_N low for 5 us with the clock running
+removed it in that sample (runs/diagnosis-2026-12-23-c3, schematic). The benches still release RST_N
+after 120 ns.
+
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus Verilog bridge

@@ -94,6 +94,20 @@ from schematic simulations at the corner named; the run is named where a documen
   as the counter does after reset, so the operating point is that of a frame start with the OTA in unity
   gain.
 
+## Dark count of a mismatch sample (first-cut review C3)
+
+- Mismatch sample 1 counted 2 in the dark frame. The shunt (2 pA per mV of PDB - IN) is far too small
+  to make a count. The cause is the start of the first frame: the decks release RST_N 120 ns after the
+  operating point, and the integrator has not closed in unity gain before then (the counter's FRST goes
+  high at the first falling clock edge inside the reset, and RUG is FRST and CLK), so VINT sits near the
+  supply and IN about 4 mV to 5 mV off its servo value. In period 0 IN steps to its servo value; the
+  photodiode's 5 pF couples the step onto PDB, and PDB's replica driver returns it over several hundred
+  nanoseconds, after period 0, so 5.1 pF times that return (about 5.7 fC in sample 1) is integrated and
+  counted. Its size follows the replica offset, which is why the count followed PDB - IN. With RST_N
+  held 5.02 us the same sample counted 0 (runs/diagnosis-2026-12-23-c3, copies of the sign-off deck at
+  tt, schematic). Fix to make: several microseconds of reset before the first frame, in the README's
+  start-up and in every whole-circuit deck.
+
 ## The 'timestep too small' stop
 
 Every whole-circuit transient, and the packet bench, stopped with 'timestep too small' within about 1 ns
