@@ -69,15 +69,14 @@ Run `signoff-2026-12-23-ci2` (`signoff run signoff/photocounter.toml` on commit 
 | OVER is clear after the first 10 nA frame that follows an overload | at most 0 |  | flag |  |  |  | not measured |
 <!-- end of results -->
 
-The table above is still that of run signoff-2026-12-23-ci2. A whole `.ci/run` on a clean clone of
-commit ebab52d (run signoff-2026-12-23-ci3) had not finished when this was written: its frame128 runs
-had completed at the three corners with the same counts as the runs before it, and its overload run at
-ff_hot was still going. The text below describes the decks as they now are. Its whole-circuit decks cap the time step at 0.1 ns
-(benches/common/simulator_options.spice): ngspice retries a rejected step from a diverged Newton
-iterate, which the kit's compiled MOS model turns into NaN, and the cap lowers the rate at which that
-ends a run without removing it (doc/design_notes.md). In runs before CI frame128 took about an hour of one
-core at each corner against the 15 minute budget; the overload bench still stopped at tt. The typical
-five frames count 4, 14, 27, 54 and 106. doc/block_figures.md is still from run signoff-2026-12-23-ci2.
+The table above and doc/block_figures.md come from the run named at its head. The whole-circuit decks
+cap the time step at 0.1 ns (benches/common/simulator_options.spice): ngspice retries a rejected step
+from a diverged Newton iterate, which the kit's compiled MOS model turns into NaN, and the cap lowers the
+rate at which that ends a run without removing it (doc/design_notes.md). frame128 takes about an hour of
+one core at each corner against the 15 minute budget, and the overload bench still stops at tt. A
+sign-off run started while other simulations shared the cores (run ci3 on commit 7edf992) lost its packet
+runs to the 30 minute limit, so CI needs the machine to itself. The crossings of the ranges are in
+doc/crossings.md.
 
 ## Drawn core
 
