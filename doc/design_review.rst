@@ -209,14 +209,15 @@ same form. "Run" names where the status was seen.
      - frame128 run time
      - Open. With the cause of C1 in the tools, the step cannot grow through the quiet part of a period
        (copies with 5 ns steps there stopped, see C1), and the 0.1 ns cap takes about 50 minutes of one
-       core for frame128 (3002 s at tt, 3082 s at ff_hot, previous netlist).
+       core for frame128 (58.4 to 59.8 minutes in run signoff-2026-12-23-ci4, whose whole .ci/run took
+       about 80 minutes on 8 cores).
    * - C6
      - doc/block_figures.md gave 0.0 minutes for every run, from file dates that do not span a run.
      - false figure
      - Every deck prints ngspice's own analysis time (rusage), and the table is read from that line.
      - scripts/readme_results.py, the Run times table
-     - Fixed in the decks after run signoff-2026-12-23-ci2, whose table reads "not recorded" because it
-       used a keyword (rusage totaltime) that prints nothing. Not yet seen in a sign-off run.
+     - Fixed. Run signoff-2026-12-23-ci4 gives every run's analysis time in doc/block_figures.md
+       (frame128 58.4 to 59.8 minutes, overload 44.2 to 46.9, packet 17.2 to 19.2).
    * - C7
      - packet's control section called min() with three arguments, so its ss_cold run was void.
      - breaks verification

@@ -64,8 +64,8 @@ def main():
     drawn = []
     for name in ("drc", "lvs", "pex"):
         items = checks.get(name, {}).get("items", [])
-        text = "; ".join(f"{i['name']}: {i['text']}" for i in items) or "no item"
-        drawn.append(f"{name.upper()} {checks.get(name, {}).get('status', 'not run')} ({text})")
+        summary = "; ".join(f"{i['name']}: {i['text']}" for i in items) or "no item"
+        drawn.append(f"{name.upper()} {checks.get(name, {}).get('status', 'not run')} ({summary})")
     body = (
         f"{BEGIN}\n"
         f"Run `{args.run}` (`signoff run signoff/{args.config}.toml` on commit {commit}, {date.today()}), "
