@@ -140,7 +140,6 @@ foreach c $caps { set capnets [lunion $capnets [lrange $c 2 3]] }
 set nrows [llength $rows]
 set capside 0
 foreach c $caps { set capside [expr {max($capside, [lindex $c 1] + 1.2)}] }
-set rowy($nrows) 0.0
 set rowtop($nrows) [expr {$capside + 2.2}]
 for {set k $nrows} {$k >= 0} {incr k -1} {
   set lower [expr {$k == $nrows ? $capnets : [lindex $up $k]}]
@@ -281,7 +280,5 @@ foreach net [lsort [array names reach]] {
 }
 foreach net $ports { if {![info exists reach($net)]} { error "port $net is not drawn" } }
 
-select top cell
-puts "pc_core: [box width] x [box height] internal units"
 gds write $out/pc_core.gds
 quit -noprompt

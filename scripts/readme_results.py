@@ -27,7 +27,9 @@ def main():
 
     source = Path("build/signoff") / args.config
     table, values, report = source / "spec/table.md", source / "spec/values.csv", source / "report.json"
-    for path in (table, values, report):
+    core = Path("build/signoff") / args.core
+    core_table, core_report = core / "spec/table.md", core / "report.json"
+    for path in (table, values, report, core_table, core_report):
         if not path.is_file():
             print(f"readme_results: {path} is missing; run signoff first", file=sys.stderr)
             return 1
@@ -37,6 +39,7 @@ def main():
     record.mkdir(parents=True, exist_ok=True)
     for path in (table, values):
         shutil.copy(path, record / path.name)
+    shutil.copy(core_table, record / f"{args.core}_table.md")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     verdict = re.search(r'"verdict"\s*:\s*"([^"]+)"', report.read_text())
     print(f"readme_results: run {args.run}, commit {commit}, verdict {verdict[1] if verdict else 'unknown'}")
@@ -47,13 +50,6 @@ def main():
     if BEGIN not in text or END not in text:
         print("readme_results: README.md has no results markers", file=sys.stderr)
         return 1
-    core = Path("build/signoff") / args.core
-    core_table, core_report = core / "spec/table.md", core / "report.json"
-    for path in (core_table, core_report):
-        if not path.is_file():
-            print(f"readme_results: {path} is missing; run signoff on {args.core} first", file=sys.stderr)
-            return 1
-    shutil.copy(core_table, record / f"{args.core}_table.md")
     core_json = json.loads(core_report.read_text())
     figures = core_json.get("figures", {})
     area, wiring = figures.get(f"{args.core}.area_um2"), figures.get(f"{args.core}.wiring_fF")
@@ -63,9 +59,9 @@ def main():
     checks = core_json.get("checks", {})
     drawn = []
     for name in ("drc", "lvs", "pex"):
-        items = checks.get(name, {}).get("items", [])
-        summary = "; ".join(f"{i['name']}: {i['text']}" for i in items) or "no item"
-        drawn.append(f"{name.upper()} {checks.get(name, {}).get('status', 'not run')} ({summary})")
+        check = checks.get(name, {})
+        summary = "; ".join(f"{i['name']}: {i['text']}" for i in check.get("items", [])) or "no item"
+        drawn.append(f"{name.upper()} {check.get('status', 'not run')} ({summary})")
     body = (
         f"{BEGIN}\n"
         f"Run `{args.run}` (`signoff run signoff/{args.config}.toml` on commit {commit}, {date.today()}), "
