@@ -5,15 +5,24 @@
 # writes build/layout/pc_core.gds (or $LAYOUT_DIR/pc_core.gds). Nothing it writes is committed.
 #
 # Floor plan, top to bottom: the PMOS loads and cascodes, the NMOS cascodes, the input devices, the
-# input sinks and the switches, then the capacitors. Each transistor row has a wiring channel below it
-# for its sources, drains and guard ring (Metal2 down to a Metal3 track) and one above it for its gates
-# (Metal2 up to a Metal3 track). A net with tracks in more than one place is joined by one Metal4
-# column on the right. Every device sits in its own guard ring (NMOS rings to VSS, PMOS rings to VDD).
+# input sinks and the other switches, the four cup switches, then the capacitors. Each transistor row
+# has a wiring channel below it for its sources, drains and guard ring (Metal2 down to a Metal3 track)
+# and one above it for its gates (Metal2 up to a Metal3 track). A net with tracks in more than one
+# place is joined by one Metal4 column on the right. Every device sits in its own guard ring (NMOS
+# rings to VSS, PMOS rings to VDD).
+#
+# The cup's plates (pa, pb) have no track and no column. Their switches sit in a short row straight
+# above the cup unit, each plate's two drains are joined by a Metal3 strap just under that row, and
+# one Metal4 lead runs from each strap down across the capacitor channel to its plate. Routed like the
+# other nets, the plates ran beside each other and beside IN and x across the whole core, and the
+# wiring between pa and pb (11.5 fF) nearly doubled the packet.
 #
 # Matching: the V_CM and PDB replica units (MV*, MP*) sit in the middle of the input device's units in
 # each of the four stacked rows, so that they share the input stack's centroid (first-cut review C3).
-# The four C_f units and the C_cup unit are one row of equal cap_cmim units with a dummy at each end, in
-# the order D CF CF CUP CF CF D, so that C_f and C_cup share their centroid.
+# The four C_f units and the C_cup unit are one row of equal cap_cmim units with dummies, in the order
+# D CF CF D CUP D CF CF D, so that C_f and C_cup share their centroid. The dummies on both sides of the
+# cup keep IN's top plates away from pb and x's bottom plates away from pa, and give every active unit
+# the same kind of neighbour on one side at least.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -66,32 +75,43 @@ set rows {
     {MT1   nmos 0.5 0.13 1 IN     mid  RUG}
     {MT2   nmos 0.5 0.13 1 mid    VINT RUG}
     {MT3   nmos 0.5 0.13 1 mid    vcm  RUGB}
-    {MA1   nmos 0.5 0.13 1 pa     VSS  P1}
-    {MA2   nmos 0.5 0.13 1 pa     VREF P2}
-    {MB1   nmos 0.5 0.13 1 pb     vcm  CMB}
-    {MB2   nmos 0.5 0.13 1 pb     IN   DMP}
     {MS    nmos 8 0.13 1 IN       PDB  PDS}
     {MVF   nmos 1 1    1 VDD      vcm  vcm_top}
     {MVS   nmos 3 1    1 vcm      VSS  vcm}
   }
+  {
+    {MB2   nmos 0.5 0.13 1 IN     pb   DMP}
+    {MB1   nmos 0.5 0.13 1 pb     vcm  CMB}
+    {MA1   nmos 0.5 0.13 1 VSS    pa   P1}
+    {MA2   nmos 0.5 0.13 1 pa     VREF P2}
+  }
 }
+# The cup switches' drain and source are swapped where that puts each plate's two drains on the
+# stripes that face each other (LVS does not tell them apart).
+
 # capacitor: name side(um) top-plate bottom-plate
 set caps {
   {DL   2.78 VSS     VSS}
   {CF1  2.78 IN      x}
   {CF2  2.78 IN      x}
+  {DCL  2.78 VSS     VSS}
   {CCUP 2.78 pb      pa}
+  {DCR  2.78 VSS     VSS}
   {CF3  2.78 IN      x}
   {CF4  2.78 IN      x}
   {DR   2.78 VSS     VSS}
   {CVZ  20   vcm_top VSS}
 }
 set ports {VDD VSS IN PDB VREF VTH VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS}
+set plates {pa pb}
+set cupname CCUP
 
 # ---------------------------------------------------------------- drawing helpers
 set pitch 0.56        ;# track and column pitch: 0.2 um wire, via pads 0.29 um, 0.21 um space
 set gap 2.0           ;# between guard rings of neighbouring devices
+set cupgap 1.2        ;# between the cup switches' rings, so both straps fit between the caps' IN leads
 set margin 0.9        ;# from a device's wells and implants to the first track
+set strapdrop 0.6     ;# from the cup switches' rings down to the plate straps
 
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -114,6 +134,7 @@ proc via {n x y dir} {
   rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 proc lunion {a b} { foreach x $b { if {$x ni $a} { lappend a $x } }; return $a }
+proc lfilter {a b} { set out {}; foreach x $a { if {$x ni $b} { lappend out $x } }; return $out }
 
 # ring height and width of a generated transistor (guard ring centre lines), gate contacts top and bottom
 proc ring_h {w} { return [expr {$w + 1.18}] }
@@ -129,10 +150,16 @@ foreach row $rows {
     set d [lunion $d [list $dn $sn [body $type]]]
     set u [lunion $u [list $gn]]
   }
-  lappend down $d; lappend up $u
+  lappend down [lfilter $d $plates]; lappend up $u
 }
 set capnets {}
 foreach c $caps { set capnets [lunion $capnets [lrange $c 2 3]] }
+set capnets [lfilter $capnets $plates]
+# In the capacitor channel x's track runs between two VSS tracks: beside vcm_top it would step V_CM
+# with every packet, and beside IN it would add to C_f.
+set order {vcm_top IN VSS x}
+set capnets [lunion [lfilter $order [lfilter $order $capnets]] $capnets]
+lset down end [lunion {VSS IN VREF} [lindex $down end]]
 
 # ---------------------------------------------------------------- floor plan, bottom up
 # channel k lies above row k (rows numbered from the top, the capacitors are row 4): its lower tracks
@@ -165,11 +192,35 @@ proc lead {net x y k grp layer} {
   lappend ::reach($net) [list $x $k $grp]
 }
 
+# ---------------------------------------------------------------- capacitor positions
+# left edge of each unit, and the cup's two lead positions: the top plate's lead over the left part of
+# the plate, the bottom plate's on its right margin, 2.06 um apart
+set x 0.0
+set cupindex 0
+foreach c $caps {
+  lassign $c name side
+  set wc [expr {$side + 1.2}]
+  set capx($name) $x
+  if {$name eq $cupname} {
+    set cupindex [lsearch -index 0 $caps $name]
+    set platex(pb) [expr {$x + 1.42}]
+    set platex(pa) [expr {$x + $wc - 0.5}]
+  }
+  set x [expr {$x + $wc + 1.2}]
+}
+
 # ---------------------------------------------------------------- transistors
+# The cup switches start 4.26 um left of the cup's centre line: with 1.2 um between rings that puts
+# pb's drains at -3.24 um and -1.02 um and pa's at +2.22 um and +4.44 um from it, so each strap stays
+# clear of the other plate's lead and of the neighbouring units' IN leads (+-5.18 um).
 set right 0
+set last [expr {$nrows - 1}]
+array set strap {}
 for {set r 0} {$r < $nrows} {incr r} {
-  set x 0.0
+  set x [expr {$r == $last ? $capx($cupname) + 1.99 - 4.26 : 0.0}]
+  set rowgap [expr {$r == $last ? $cupgap : $gap}]
   set y0 $rowy($r)
+  set ystrap [expr {$y0 - $strapdrop}]
   foreach dev [lindex $rows $r] {
     lassign $dev name type w l nf dn sn gn
     set p [sg13g2::sg13_lv_${type}_defaults]
@@ -187,7 +238,15 @@ for {set r 0} {$r < $nrows} {incr r} {
       set xs [expr {$x + 0.51 + $i * ($l + 0.38)}]
       set net [expr {$i % 2 ? $sn : $dn}]
       via 1 $xs $ymid v
-      lead $net $xs $ymid [expr {$r + 1}] hi m2
+      if {$net in $plates} {
+        # plate drain, down to its strap
+        rect m2 [expr {$xs - 0.1}] $ystrap [expr {$xs + 0.1}] $ymid
+        via 2 $xs $ystrap v
+        lappend strap($net) $xs
+        set strapy $ystrap
+      } else {
+        lead $net $xs $ymid [expr {$r + 1}] hi m2
+      }
     }
     # guard ring, from its left side down to channel r+1
     set b [body $type]
@@ -202,41 +261,66 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
     via 1 $xg $ygate h
     lead $gn $xg $ygate $r lo m2
-    set x [expr {$x + [ring_w $l $nf] + $gap}]
+    set x [expr {$x + [ring_w $l $nf] + $rowgap}]
   }
   set right [expr {max($right, $x)}]
+}
+
+# plate straps, each with a Metal4 lead down to its plate
+foreach net $plates {
+  set xs [lsort -real [concat $strap($net) $platex($net)]]
+  rect m3 [expr {[lindex $xs 0] - 0.145}] [expr {$strapy - 0.1}] [expr {[lindex $xs end] + 0.145}] [expr {$strapy + 0.1}]
+  via 3 $platex($net) $strapy h
 }
 
 # ---------------------------------------------------------------- capacitors
 # Bottom plate (Metal5): Via4 on the plate's margin, Metal4 up to the channel. Top plate: TopMetal1
 # north out of the plate, TopVia1 to a Metal5 island, Via4, Metal4 up to the channel. The tops of the
-# plates are aligned under the channel, so that the small units have short leads.
-set x 0.0
+# plates are aligned under the channel, so that the small units have short leads. The cup's leads end
+# at its straps instead. Units left of the cup take their bottom-plate lead on the left margin, so that
+# no x lead runs beside pb's drains.
 set k $nrows
+set index 0
 foreach c $caps {
   lassign $c name side top bot
   set p [sg13g2::cap_cmim_defaults]
   dict set p w $side; dict set p l $side
   set wc [expr {$side + 1.2}]
+  set x $capx($name)
   box [g $x]um [g [expr {$capside - $wc}]]um [g $x]um [g [expr {$capside - $wc}]]um
   magic::gencell sg13g2::cap_cmim $name {*}$p
   set yb [g [expr {$capside - $wc}]]
   set xc [expr {$x + $wc / 2.0}]
   set yc [expr {$yb + $wc / 2.0}]
   # bottom plate
-  set xb [expr {$x + $wc - 0.5}]
+  set xb [expr {$index < $cupindex ? $x + 0.5 : $x + $wc - 0.5}]
   via 4 $xb $yc h
-  lead $bot $xb $yc $k lo m4
+  if {$bot in $plates} {
+    rect m4 [expr {$xb - 0.1}] $yc [expr {$xb + 0.1}] $strapy
+  } else {
+    lead $bot $xb $yc $k lo m4
+  }
   # top plate
-  set yv [expr {$yb + $wc + 1.0}]
+  # the cup's island sits 0.6 um further from its own bottom plate
+  if {$top in $plates} { set xc $platex($top) }
+  set yv [expr {$yb + $wc + ($top in $plates ? 1.6 : 1.0)}]
   rect m6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$yv + 0.82}]
   rect m5 [expr {$xc - 0.45}] [expr {$yv - 0.45}] [expr {$xc + 0.45}] [expr {$yv + 0.45}]
   rect via5 [expr {$xc - 0.31}] [expr {$yv - 0.31}] [expr {$xc + 0.31}] [expr {$yv + 0.31}]
   via 4 $xc $yv h
-  lead $top $xc $yv $k lo m4
-  set x [expr {$x + $wc + 1.2}]
+  if {$top in $plates} {
+    rect m4 [expr {$xc - 0.1}] $yv [expr {$xc + 0.1}] $strapy
+  } else {
+    lead $top $xc $yv $k lo m4
+  }
+  set right [expr {max($right, $x + $wc + 1.2)}]
+  incr index
 }
-set right [expr {max($right, $x)}]
+
+# VSS shield between the cup's two leads, tied to both VSS tracks that it crosses
+set xs [expr {($platex(pa) + $platex(pb)) / 2.0}]
+rect m4 [expr {$xs - 0.1}] [expr {$capside + 0.2}] [expr {$xs + 0.1}] $strapy
+foreach grp {lo hi} { via 3 $xs $track($k,$grp,VSS) h }
 
 # ---------------------------------------------------------------- tracks and columns
 set col [expr {$right + 1.0}]
