@@ -1,6 +1,7 @@
 Cup packet of pc_core alone, from two integration slopes
 
 .param vref=0.31
+* 6 nA keeps VINT's swing over the run under about 170 mV, even with a packet of twice the size.
 .param iph=6n
 
 * supply, bias lines and comparator input
@@ -10,6 +11,7 @@ xbias vdd 0 vbp vcp vcn vth bias_lines
 xcomparator vdd 0 vint vth comparator_input
 
 * core with the photodiode on the real PDB
+* The start switch (PDS) stays open, as in every frame that does not follow an overload.
 xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb 0 pc_core
 vreference reference 0 {vref}
 rreference reference vref 50
@@ -35,8 +37,8 @@ xdmp dmp p2 dump vdd 0 sg13g2_and2_1
 xcmb cmb p1 idle vdd 0 sg13g2_or2_1
 
 * frame reset for the first two periods
-* The OTA is in unity gain while CLK is high, C_f's output plate stays on VTH a little longer, and the
-* feedback switch closes 4 ns after that, as the converter's phases do.
+* The OTA is in unity gain while CLK is high, C_f's output plate stays on VTH 2 ns longer and the
+* feedback switch closes 4 ns after that, in the order of the converter's phases.
 vreset reset_level 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0)
 vthreshold threshold_level 0 pwl(0 {vdd} 52n {vdd} 52.1n 0 100n 0 100.1n {vdd} 152n {vdd} 152.1n 0)
 vfeedback feedback_level 0 pwl(0 0 156n 0 156.1n {vdd})

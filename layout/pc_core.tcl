@@ -109,7 +109,7 @@ set cupname CCUP
 # ---------------------------------------------------------------- drawing helpers
 set pitch 0.56        ;# track and column pitch: 0.2 um wire, via pads 0.29 um, 0.21 um space
 set gap 2.0           ;# between guard rings of neighbouring devices
-set cupgap 1.2        ;# between the cup switches' rings, so both straps fit between the caps' IN leads
+set cupgap 1.2        ;# between the cup switches' rings, so both straps fit between the neighbours' leads
 set margin 0.9        ;# from a device's wells and implants to the first track
 set strapdrop 0.6     ;# from the cup switches' rings down to the plate straps
 
@@ -155,14 +155,14 @@ foreach row $rows {
 set capnets {}
 foreach c $caps { set capnets [lunion $capnets [lrange $c 2 3]] }
 set capnets [lfilter $capnets $plates]
-# In the capacitor channel x's track runs between two VSS tracks: beside vcm_top it would step V_CM
-# with every packet, and beside IN it would add to C_f.
+# In the capacitor channel x's track runs between the capacitors' VSS track and the cup switches' one:
+# beside vcm_top it would step V_CM with every packet, and beside IN it would add to C_f.
 set order {vcm_top IN VSS x}
 set capnets [lunion [lfilter $order [lfilter $order $capnets]] $capnets]
 lset down end [lunion {VSS IN VREF} [lindex $down end]]
 
 # ---------------------------------------------------------------- floor plan, bottom up
-# channel k lies above row k (rows numbered from the top, the capacitors are row 4): its lower tracks
+# channel k lies above row k (rows numbered from the top, the capacitors are row 5): its lower tracks
 # take the gates of row k (or the capacitors), its upper tracks the drains and sources of row k-1.
 set nrows [llength $rows]
 set capside 0
@@ -212,7 +212,7 @@ foreach c $caps {
 # ---------------------------------------------------------------- transistors
 # The cup switches start 4.26 um left of the cup's centre line: with 1.2 um between rings that puts
 # pb's drains at -3.24 um and -1.02 um and pa's at +2.22 um and +4.44 um from it, so each strap stays
-# clear of the other plate's lead and of the neighbouring units' IN leads (+-5.18 um).
+# clear of the other plate's lead and of the neighbouring units' leads (+-5.18 um).
 set right 0
 set last [expr {$nrows - 1}]
 array set strap {}
@@ -278,7 +278,7 @@ foreach net $plates {
 # north out of the plate, TopVia1 to a Metal5 island, Via4, Metal4 up to the channel. The tops of the
 # plates are aligned under the channel, so that the small units have short leads. The cup's leads end
 # at its straps instead. Units left of the cup take their bottom-plate lead on the left margin, so that
-# no x lead runs beside pb's drains.
+# the leads of the row are mirrored about the cup.
 set k $nrows
 set index 0
 foreach c $caps {
