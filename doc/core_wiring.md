@@ -121,15 +121,16 @@ The redrawn core's packet is 7.5% (tt), 5.1% (ss_cold) and 2.3% (ff_hot) above t
 0.06 fC the rest of the core (scratch runs of the tt deck with those capacitors removed, on the layout
 before the last 0.6 um move of pb's island).
 
-The converter's own packet bench, with pc_core's layout set in signoff/photocounter.toml, gives
-4.009 fC per packet at tt on the redrawn core (109 dumps, V_IN − V_CM 0.12 mV), against 3.987 fC on
-the schematic in sign-off run signoff-2026-12-23-ci4 and about 6.8 fC on the layout of dc84658 in the
-review of the drawn core (finding D1). Its step is 59.5 mV and its residue 7.8%, against 73.5 mV and
-3.2% on the schematic. The loop's crossover on the extracted core is 4.5 MHz against 9.6 MHz at tt,
-most likely because the wiring on x (67 fF, as in dc84658) loads VINT, which is not shown yet. Its integrator_loop bench gives 115.8 deg at tt on the redrawn core. The two
-packet benches disagree on the schematic at tt (3.58 fC against 3.99 fC) but not at the other corners.
-The core_packet bench dumps in two periods in a row, so the second packet samples V_CM before it has
-recovered from the first, which may be the cause. It is not shown yet.
+The converter's own packet bench, with pc_core's layout set in signoff/photocounter.toml, gives 4.009 fC
+per packet at tt on the redrawn core (109 dumps, V_IN − V_CM 0.12 mV), against 3.987 fC on the schematic
+in sign-off run signoff-2026-12-23-ci4 and about 6.8 fC on the layout of dc84658 in the review of the
+drawn core (finding D1). Its step is 59.5 mV and its residue 7.8%, against 73.5 mV and 3.2% on the
+schematic. The loop's crossover on the extracted core is 4.5 MHz against 9.6 MHz at tt, most likely
+because the wiring on x (67 fF, as in dc84658) loads VINT, which is not shown yet. Its integrator_loop
+bench gives 115.8 deg at tt on the redrawn core. The two packet benches disagree on the schematic at tt
+(3.58 fC against 3.99 fC) but not at the other corners. The core_packet bench dumps in two periods in a
+row, so the second packet samples V_CM before it has recovered from the first, which may be the cause.
+It is not shown yet.
 
 The extracted figures come from `signoff run signoff/pc_core.toml -j 1` of 2026-12-24 on commit
 56b4623. The schematic figures come from `signoff sim signoff/pc_core.toml BENCH --corner C
