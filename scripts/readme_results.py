@@ -65,14 +65,15 @@ def main():
     body = (
         f"{BEGIN}\n"
         f"Run `{args.run}` (`signoff run signoff/{args.config}.toml` on commit {commit}, {date.today()}), "
-        f"kept in runs/{args.run}/. Every figure of this table comes from transistor-level schematics: "
-        f"the whole-circuit and block benches do not use the drawn core yet. "
+        f"kept in runs/{args.run}/. The status of each row says whether its figures come from the "
+        f"extracted core or from schematics: every bench that holds {args.core} simulates its extraction, "
+        f"and the comparator, phases and bias benches hold schematic cells only. "
         f"Verdict of that run: {verdict[1] if verdict else 'unknown'}.\n\n"
         f"{table.read_text().strip()}\n\n"
         f"The drawn core, `signoff run signoff/{args.core}.toml` in the same run: verdict "
         f"{core_json.get('verdict', 'unknown')}; {', '.join(drawn)}; area "
-        f"{area:.0f} um2, {wiring:.0f} fF of extracted wiring capacitance. Its row simulates the "
-        f"extracted {args.core} with the other cells of its bench as schematics.\n\n"
+        f"{area:.0f} um2, {wiring:.0f} fF of extracted wiring capacitance. Its rows simulate the "
+        f"extracted {args.core} alone, with its bias lines, switch phases and comparator load made in the bench.\n\n"
         f"{core_table.read_text().strip()}\n"
         f"{END}"
     )
@@ -85,7 +86,8 @@ def main():
         "# Block figures",
         "",
         f"Every figure that the block benches printed in run `{args.run}` (commit {commit}), read from the",
-        "benches' ngspice logs by scripts/readme_results.py. Each comes from transistor-level schematics.",
+        "benches' ngspice logs by scripts/readme_results.py. packet and integrator_loop simulate the extracted",
+        f"{args.core}; the other benches hold schematic cells only.",
     ]
     for name in BLOCK_BENCHES:
         columns = {}
