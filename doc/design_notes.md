@@ -201,3 +201,23 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
   0.15 fF into IN (from PDS), and each edge's charge is returned by the opposite edge. The loop's phase
   margin on the extracted core with schematic bias and comparator is 111.7 deg at tt, 105.9 deg at
   ss_cold and 116.2 deg at ff_hot (signoff run). The whole-circuit benches have not yet been run on the extraction.
+- The first drawing ran the tracks VSS, IN, x, pb and pa side by side through the capacitor channel and
+  put the pa and pb Metal4 columns next to each other. The extraction gave 11.55 fF between pa and pb,
+  in parallel with the 12.05 fF cup, and 8.74 fF from pb to x, so the packet grew from 3.6 fC to 6.7 fC
+  at tt (core_packet, extracted, layout of commit dc84658), and the fill at 31 nA would have fallen to
+  about half. The note above reasoned only about each plate's capacitance to ground and missed the
+  coupling between the plates, and no row saw it because the drawn core's one row was the AC loop,
+  where the plates stand still. The four cup switches now sit in a row of their own straight above the
+  cup, each plate's two drains are joined by a short Metal3 strap, and one Metal4 lead runs from each
+  strap to its plate, with a VSS line between the two leads. The capacitor row is D CF CF D CUP D CF CF
+  D. pa to pb is 0.33 fF and pb to x 0.03 fF (doc/core_wiring.md), and the packet on the extracted core
+  is 3.85 fC at tt, 4.28 fC at ss_cold and 3.41 fC at ff_hot (`signoff run signoff/pc_core.toml`,
+  core_packet row, held to 3.2 fC to 4.4 fC).
+- The first redraw still left 0.64 fF between pa and pb (the two Metal4 leads 1.49 um apart) and
+  0.89 fF from pb to IN through the neighbouring C_f units. pb's lead moved left, a VSS shield went
+  between the leads, and a dummy unit now stands on each side of the cup.
+- After that redraw the x and vcm_top tracks ended up adjacent (13.6 fF) and IN to x was 13 fF. The x
+  track now runs between two VSS tracks, which took IN to x down to 2.3 fF.
+- The first core_packet bench took its ramps while PDB's replica driver was still returning from the
+  reset and from the dumps, and the photodiode carries that return onto IN. The bench uses 6 nA, takes
+  its ramps from periods 6 to 9 and 16 to 19, and balances charge over ten periods.
