@@ -44,8 +44,6 @@ set rows {
     {MVC   pmos 4 0.5  1 vcm_top  vcm_load VCP}
     {MPC   pmos 4 0.5  1 PDB      pdb_load VCP}
     {MC_R  pmos 4 0.5  3 VINT     load     VCP}
-    {MFBP  pmos 1 0.13 1 VINT     x        FBB}
-    {MRTP  pmos 1 0.13 1 VTH      x        RTHB}
     {MDP1  pmos 10 10  1 VDD      VDD      PDB}
     {MDP2  pmos 10 10  1 VDD      VDD      PDB}
   }
@@ -70,11 +68,13 @@ set rows {
     {MVI   nmos 4 0.5  2 vcm_low  VSS  vcm}
     {MPI   nmos 4 0.5  2 pdb_low  VSS  PDB}
     {MI_R  nmos 4 0.5  6 low      VSS  IN}
-    {MFBN  nmos 1 0.13 1 x        VINT FB}
-    {MRTN  nmos 1 0.13 1 x        VTH  RTH}
+    {MT3   nmos 0.5 0.13 1 mid    vcm  RUGB}
     {MT1   nmos 0.5 0.13 1 IN     mid  RUG}
     {MT2   nmos 0.5 0.13 1 mid    VINT RUG}
-    {MT3   nmos 0.5 0.13 1 mid    vcm  RUGB}
+    {MFBN  nmos 1 0.13 1 x        VINT FB}
+    {MFBP  pmos 1 0.13 1 x        VINT FBB}
+    {MRTN  nmos 1 0.13 1 x        VTH  RTH}
+    {MRTP  pmos 1 0.13 1 x        VTH  RTHB}
     {MS    nmos 8 0.13 1 IN       PDB  PDS}
     {MVF   nmos 1 1    1 VDD      vcm  vcm_top}
     {MVS   nmos 3 1    1 vcm      VSS  vcm}
@@ -141,6 +141,49 @@ proc ring_h {w} { return [expr {$w + 1.18}] }
 proc ring_w {l nf} { return [expr {1.02 + $nf * ($l + 0.38)}] }
 proc body {type} { return [expr {$type eq "pmos" ? "VDD" : "VSS"}] }
 
+# Pairs of nets whose tracks or columns must not be neighbours: a moving net beside the summing node
+# or the cup's common-mode lines, or the output beside the summing node.
+set clashes {
+  {IN vcm} {IN vcm_top} {PDB vcm} {PDB vcm_top}
+  {x vcm} {x vcm_top} {x IN} {x PDB}
+  {VINT vcm} {VINT vcm_top} {VINT IN} {VINT PDB}
+}
+proc clash {a b} {
+  foreach pair $::clashes {
+    if {($a eq [lindex $pair 0] && $b eq [lindex $pair 1]) || ($a eq [lindex $pair 1] && $b eq [lindex $pair 0])} {
+      return 1
+    }
+  }
+  return 0
+}
+# reorder a list of tracks so that no clashing pair are neighbours; where no net of the list can go
+# between them, a VSS track is put in as a shield (returned in shields when shield is 1)
+proc separate {nets before {shield 1}} {
+  set out {}
+  set last $before
+  set rest $nets
+  while {[llength $rest]} {
+    set pick -1
+    for {set i 0} {$i < [llength $rest]} {incr i} {
+      if {$last eq "" || ![clash $last [lindex $rest $i]]} { set pick $i; break }
+    }
+    if {$pick < 0 && $shield && "VSS" ni $out} {
+      lappend out VSS
+      set last VSS
+      continue
+    }
+    if {$pick < 0} { set pick 0 }
+    set last [lindex $rest $pick]
+    lappend out $last
+    set rest [lreplace $rest $pick $pick]
+  }
+  return $out
+}
+
+# The output (VINT) and C_f's output plate (x) take their columns among their own leads, so that
+# their tracks stay short; every other net joins its tracks on the right.
+set inner {VINT x}
+
 # nets that each row sends down (drains, sources, rings) and up (gates)
 set down {}; set up {}
 foreach row $rows {
@@ -169,8 +212,20 @@ set capside 0
 foreach c $caps { set capside [expr {max($capside, [lindex $c 1] + 1.2)}] }
 set rowtop($nrows) [expr {$capside + 2.2}]
 for {set k $nrows} {$k >= 0} {incr k -1} {
-  set lower [expr {$k == $nrows ? $capnets : [lindex $up $k]}]
-  set upper [expr {$k == 0 ? {} : [lindex $down [expr {$k - 1}]]}]
+  set lower [expr {$k == $nrows ? $capnets : [separate [lindex $up $k] ""]}]
+  # the output's drains take the tracks nearest their row, so that their leads are short
+  set upper {}
+  if {$k > 0} {
+    set nets [lindex $down [expr {$k - 1}]]
+    set upper [separate [concat [lfilter $nets $inner] [lfilter $inner [lfilter $inner $nets]]] [lindex $lower end]]
+  }
+  # a VSS track that no device reaches is a shield; note where it is
+  set given(lo) [expr {$k == $nrows ? $capnets : [lindex $up $k]}]
+  set given(hi) [expr {$k == 0 ? {} : [lindex $down [expr {$k - 1}]]}]
+  foreach grp {lo hi} list [list $lower $upper] {
+    if {"VSS" in $list && "VSS" ni $given($grp)} { set shield($k,$grp) [lsearch $list VSS] }
+    set trackorder($k,$grp) $list
+  }
   set y [expr {$rowtop($k) + $margin}]
   foreach net $lower { set track($k,lo,$net) [g $y]; set y [expr {$y + $pitch}] }
   foreach net $upper { set track($k,hi,$net) [g $y]; set y [expr {$y + $pitch}] }
@@ -185,9 +240,18 @@ for {set k $nrows} {$k >= 0} {incr k -1} {
 array set reach {}
 # a vertical lead of a net from y to its track in channel k (group lo or hi), on Metal2 with a Via2 at
 # the track, or on Metal4 with a Via3
+set m4 {}
+proc m4v {x y1 y2} {
+  rect m4 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+  lappend ::m4 [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
 proc lead {net x y k grp layer} {
   set yt $::track($k,$grp,$net)
-  rect $layer [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]
+  if {$layer eq "m4"} {
+    m4v $x $y $yt
+  } else {
+    rect $layer [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]
+  }
   if {$layer eq "m2"} { via 2 $x $yt v } else { via 3 $x $yt h }
   lappend ::reach($net) [list $x $k $grp]
 }
@@ -271,6 +335,7 @@ foreach net $plates {
   set xs [lsort -real [concat $strap($net) $platex($net)]]
   rect m3 [expr {[lindex $xs 0] - 0.145}] [expr {$strapy - 0.1}] [expr {[lindex $xs end] + 0.145}] [expr {$strapy + 0.1}]
   via 3 $platex($net) $strapy h
+  lappend m4 [list $platex($net) $strapy $strapy]
 }
 
 # ---------------------------------------------------------------- capacitors
@@ -296,7 +361,7 @@ foreach c $caps {
   set xb [expr {$index < $cupindex ? $x + 0.5 : $x + $wc - 0.5}]
   via 4 $xb $yc h
   if {$bot in $plates} {
-    rect m4 [expr {$xb - 0.1}] $yc [expr {$xb + 0.1}] $strapy
+    m4v $xb $yc $strapy
   } else {
     lead $bot $xb $yc $k lo m4
   }
@@ -309,7 +374,7 @@ foreach c $caps {
   rect via5 [expr {$xc - 0.31}] [expr {$yv - 0.31}] [expr {$xc + 0.31}] [expr {$yv + 0.31}]
   via 4 $xc $yv h
   if {$top in $plates} {
-    rect m4 [expr {$xc - 0.1}] $yv [expr {$xc + 0.1}] $strapy
+    m4v $xc $yv $strapy
   } else {
     lead $top $xc $yv $k lo m4
   }
@@ -319,11 +384,50 @@ foreach c $caps {
 
 # VSS shield between the cup's two leads, tied to both VSS tracks that it crosses
 set xs [expr {($platex(pa) + $platex(pb)) / 2.0}]
-rect m4 [expr {$xs - 0.1}] [expr {$capside + 0.2}] [expr {$xs + 0.1}] $strapy
+m4v $xs [expr {$capside + 0.2}] $strapy
 foreach grp {lo hi} { via 3 $xs $track($k,$grp,VSS) h }
 
 # ---------------------------------------------------------------- tracks and columns
+# shield tracks start under the first lead of the tracks beside them
+foreach key [array names shield] {
+  lassign [split $key ,] k grp
+  foreach i $shield($key) {
+    set xs {}
+    foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+      set net [lindex $trackorder($k,$grp) $j]
+      if {$net eq "" || $net eq "VSS"} { continue }
+      foreach rch $reach($net) { lassign $rch xr kr gr; if {$kr == $k && $gr eq $grp} { lappend xs $xr } }
+    }
+    if {[llength $xs]} { lappend reach(VSS) [list [tcl::mathfunc::min {*}$xs] $k $grp] }
+  }
+}
+
+# an inner column keeps 0.6 um from every other Metal4 line beside it
+proc free_column {xwant y1 y2} {
+  for {set n 0} {$n < 400} {incr n} {
+    foreach x [list [expr {$xwant + $n * 0.05}] [expr {$xwant - $n * 0.05}]] {
+      set ok 1
+      foreach seg $::m4 {
+        lassign $seg xs s1 s2
+        if {$s2 + 0.6 > $y1 && $s1 - 0.6 < $y2 && abs($x - $xs) < 0.6} { set ok 0; break }
+      }
+      if {$ok} { return [g $x] }
+    }
+  }
+  error "no room for a column near $xwant"
+}
+
+# right-hand columns in an order that keeps clashing nets apart
+set multis {}
+foreach net [lsort [array names reach]] {
+  set keys {}
+  foreach rch $reach($net) { set keys [lunion $keys [list [lrange $rch 1 2]]] }
+  if {[llength $keys] > 1 && $net ni $inner} { lappend multis $net }
+}
+set colorder [separate $multis "" 0]
 set col [expr {$right + 1.0}]
+foreach net $colorder { set colx($net) [g $col]; set col [expr {$col + $pitch}] }
+
 foreach net [lsort [array names reach]] {
   # group the reaches by track
   array unset t
@@ -333,14 +437,34 @@ foreach net [lsort [array names reach]] {
   }
   set keys [array names t]
   set multi [expr {[llength $keys] > 1}]
-  if {$multi} { set xc [g $col]; set col [expr {$col + $pitch}] }
+  if {$multi && $net in $inner} {
+    # median of the tracks' ends, over the span of the tracks
+    set ends {}
+    set yts {}
+    foreach key $keys {
+      lassign [split $key ,] k grp
+      set xs [lsort -real $t($key)]
+      lappend ends [lindex $xs 0] [lindex $xs end]
+      lappend yts $track($k,$grp,$net)
+    }
+    set ends [lsort -real $ends]
+    set n [llength $ends]
+    set xwant [expr {([lindex $ends [expr {$n / 2 - 1}]] + [lindex $ends [expr {$n / 2}]]) / 2.0}]
+    set ya [expr {[tcl::mathfunc::min {*}$yts] - 0.3}]
+    set yb [expr {[tcl::mathfunc::max {*}$yts] + 0.3}]
+    set xc [free_column $xwant $ya $yb]
+    lappend m4 [list $xc $ya $yb]
+  } elseif {$multi} {
+    set xc $colx($net)
+  }
   set ys {}
   foreach key $keys {
     lassign [split $key ,] k grp
     set yt $track($k,$grp,$net)
     set xs [lsort -real $t($key)]
+    if {$multi} { set xs [lsort -real [concat $xs $xc]] }
     set x1 [lindex $xs 0]
-    set x2 [expr {$multi ? $xc : max([lindex $xs end], $x1 + 1.0)}]
+    set x2 [expr {$multi ? [lindex $xs end] : max([lindex $xs end], $x1 + 1.0)}]
     rect m3 [expr {$x1 - 0.1}] [expr {$yt - 0.1}] [expr {$x2 + 0.1}] [expr {$yt + 0.1}]
     if {$multi} { via 3 $xc $yt h }
     lappend ys $yt
