@@ -200,8 +200,8 @@ foreach c $caps { set capnets [lunion $capnets [lrange $c 2 3]] }
 set capnets [lfilter $capnets $plates]
 # In the capacitor channel x's track runs between the capacitors' VSS track and the cup switches' one:
 # beside vcm_top it would step V_CM with every packet, and beside IN it would add to C_f.
-set order {vcm_top IN VSS x}
-set capnets [lunion [lfilter $order [lfilter $order $capnets]] $capnets]
+set order {IN VSS vcm_top - x -}
+set capnets [concat $order [lfilter $capnets $order]]
 lset down end [lunion {VSS IN VREF} [lindex $down end]]
 
 # ---------------------------------------------------------------- floor plan, bottom up
@@ -218,6 +218,8 @@ for {set k $nrows} {$k >= 0} {incr k -1} {
   if {$k > 0} {
     set nets [lindex $down [expr {$k - 1}]]
     set upper [separate [concat [lfilter $nets $inner] [lfilter $inner [lfilter $inner $nets]]] [lindex $lower end]]
+    set first [lsearch -regexp $upper {^(VINT|x)$}]
+    if {$first >= 0} { set upper [linsert $upper $first -] }
   }
   # a VSS track that no device reaches is a shield; note where it is
   set given(lo) [expr {$k == $nrows ? $capnets : [lindex $up $k]}]
@@ -488,5 +490,6 @@ foreach net [lsort [array names reach]] {
 }
 foreach net $ports { if {![info exists reach($net)]} { error "port $net is not drawn" } }
 
+if {[info exists env(LAYOUT_DEBUG)]} { puts "columns: $colorder"; foreach key [lsort [array names trackorder]] { puts "tracks $key: $trackorder($key)" } }
 gds write $out/pc_core.gds
 quit -noprompt
