@@ -5,11 +5,19 @@
 # writes build/layout/pc_core.gds (or $LAYOUT_DIR/pc_core.gds). Nothing it writes is committed.
 #
 # Floor plan, top to bottom: the PMOS loads and cascodes, the NMOS cascodes, the input devices, the
-# input sinks and the other switches, the four cup switches, then the capacitors. Each transistor row
-# has a wiring channel below it for its sources, drains and guard ring (Metal2 down to a Metal3 track)
-# and one above it for its gates (Metal2 up to a Metal3 track). A net with tracks in more than one
-# place is joined by one Metal4 column on the right. Every device sits in its own guard ring (NMOS
-# rings to VSS, PMOS rings to VDD).
+# input sinks with the reset, FB and RTH switches, the four cup switches, then the capacitors. Each
+# transistor row has a wiring channel below it for its sources, drains and guard ring (Metal2 down to
+# a Metal3 track) and one above it for its gates (Metal2 up to a Metal3 track). A net with tracks in
+# more than one place is joined by one Metal4 column: VINT and x among their own leads, every other
+# net on the right. Every device sits in its own guard ring (NMOS rings to VSS, PMOS rings to VDD).
+#
+# The OTA's output (VINT) and C_f's output plate (x) are kept short. The FB and RTH switches, both
+# halves, sit in the switch row next to the reset switches and straight above C_f, so x has only a
+# short track there and one in the capacitor channel. VINT's and x's tracks are the ones nearest
+# their devices, with a free track beside them. In every channel, IN, PDB, x and VINT are kept off
+# the V_CM lines (vcm, vcm_top), and x and VINT off IN and PDB, by the track order or a VSS track in
+# between; the columns on the right follow the same rule. With all columns on the right, x and VINT
+# carried 67 fF and 83 fF of wiring and IN coupled 22 fF to vcm.
 #
 # The cup's plates (pa, pb) have no track and no column. Their switches sit in a short row straight
 # above the cup unit, each plate's two drains are joined by a Metal3 strap just under that row, and
@@ -198,8 +206,8 @@ foreach row $rows {
 set capnets {}
 foreach c $caps { set capnets [lunion $capnets [lrange $c 2 3]] }
 set capnets [lfilter $capnets $plates]
-# In the capacitor channel x's track runs between the capacitors' VSS track and the cup switches' one:
-# beside vcm_top it would step V_CM with every packet, and beside IN it would add to C_f.
+# Capacitor channel, from the capacitors up ("-" is a free track). x's track has a free track on
+# each side, and vcm_top's track, which starts at the V_CM decoupling unit, does not run beside it.
 set order {IN VSS vcm_top - x -}
 set capnets [concat $order [lfilter $capnets $order]]
 lset down end [lunion {VSS IN VREF} [lindex $down end]]
@@ -213,7 +221,7 @@ foreach c $caps { set capside [expr {max($capside, [lindex $c 1] + 1.2)}] }
 set rowtop($nrows) [expr {$capside + 2.2}]
 for {set k $nrows} {$k >= 0} {incr k -1} {
   set lower [expr {$k == $nrows ? $capnets : [separate [lindex $up $k] ""]}]
-  # the output's drains take the tracks nearest their row, so that their leads are short
+  # put the output's drains on the tracks nearest their row, after a free track
   set upper {}
   if {$k > 0} {
     set nets [lindex $down [expr {$k - 1}]]
@@ -221,7 +229,7 @@ for {set k $nrows} {$k >= 0} {incr k -1} {
     set first [lsearch -regexp $upper {^(VINT|x)$}]
     if {$first >= 0} { set upper [linsert $upper $first -] }
   }
-  # a VSS track that no device reaches is a shield; note where it is
+  # note every VSS track that no device reaches (a shield)
   set given(lo) [expr {$k == $nrows ? $capnets : [lindex $up $k]}]
   set given(hi) [expr {$k == 0 ? {} : [lindex $down [expr {$k - 1}]]}]
   foreach grp {lo hi} list [list $lower $upper] {
@@ -490,6 +498,7 @@ foreach net [lsort [array names reach]] {
 }
 foreach net $ports { if {![info exists reach($net)]} { error "port $net is not drawn" } }
 
+# print the track and column order when LAYOUT_DEBUG is set
 if {[info exists env(LAYOUT_DEBUG)]} { puts "columns: $colorder"; foreach key [lsort [array names trackorder]] { puts "tracks $key: $trackorder($key)" } }
 gds write $out/pc_core.gds
 quit -noprompt

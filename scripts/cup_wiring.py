@@ -1,13 +1,19 @@
-# Wiring capacitance of the cup's plates
+# Wiring capacitance of the cup's plates and the integrator's nets
 import argparse
 import collections
 import sys
 
 PLATES = ("pa", "pb")
+NETS = ("x", "VINT", "IN", "vcm")
+PAIRS = (
+    ("x", "vcm"), ("x", "vcm_top"), ("x", "IN"),
+    ("VINT", "vcm"), ("VINT", "vcm_top"), ("VINT", "IN"),
+    ("IN", "vcm"), ("IN", "vcm_top"),
+)
 
 
 def read_couplings(path):
-    # sum every capacitor between a plate and another net, in fF
+    # sum every capacitor between two nets, in fF, both ways round
     couplings = collections.defaultdict(float)
     count = 0
     with open(path) as netlist:
@@ -17,18 +23,17 @@ def read_couplings(path):
                 continue
             count += 1
             first, second, value = fields[1], fields[2], float(fields[3]) * 1e15
-            for plate, other in ((first, second), (second, first)):
-                if plate in PLATES:
-                    couplings[(plate, other)] += value
+            couplings[(first, second)] += value
+            couplings[(second, first)] += value
     print(f"cup_wiring: {count} capacitors read from {path}", file=sys.stderr)
     if not count:
         sys.exit(f"cup_wiring: no capacitors in {path}")
     return couplings
 
 
-def table(couplings):
+def plate_table(couplings):
     # one row per other net, largest coupling first; pa-pb once
-    nets = {other for (_, other) in couplings if other not in PLATES}
+    nets = {other for (plate, other) in couplings if plate in PLATES and other not in PLATES}
     order = sorted(nets, key=lambda net: -max(couplings.get((p, net), 0) for p in PLATES))
     rows = ["| Net | pa (fF) | pb (fF) |", "|---|---|---|"]
     rows.append(f"| pa to pb | {couplings.get(('pa', 'pb'), 0):.3f} | |")
@@ -38,11 +43,58 @@ def table(couplings):
     return "\n".join(rows)
 
 
+def total(couplings, net):
+    return sum(value for (first, _), value in couplings.items() if first == net)
+
+
+def largest(couplings, net, count):
+    others = sorted(((value, other) for (first, other), value in couplings.items() if first == net), reverse=True)
+    return ", ".join(f"{other} {value:.2f}" for value, other in others[:count])
+
+
+def net_tables(runs, count):
+    # totals and largest couplings of each net, then the pairs that move V_CM or load the output
+    for label, couplings in runs:
+        missing = [net for net in NETS if not total(couplings, net)]
+        if missing:
+            sys.exit(f"cup_wiring: no wiring on {', '.join(missing)} in the {label} netlist")
+    labels = [label for label, _ in runs]
+    rows = ["| Net | " + " | ".join(f"Total, {label} (fF)" for label in labels) + " |", "|---|" + "---|" * len(runs)]
+    for net in NETS:
+        cells = " | ".join(f"{total(couplings, net):.1f}" for _, couplings in runs)
+        rows.append(f"| {net} | {cells} |")
+    rows += ["", "| Net | " + " | ".join(f"Largest couplings, {label} (fF)" for label in labels) + " |",
+             "|---|" + "---|" * len(runs)]
+    for net in NETS:
+        cells = " | ".join(largest(couplings, net, count) for _, couplings in runs)
+        rows.append(f"| {net} | {cells} |")
+    rows += ["", "| Pair | " + " | ".join(f"{label} (fF)" for label in labels) + " |", "|---|" + "---|" * len(runs)]
+    for first, second in PAIRS:
+        cells = " | ".join(f"{couplings[(first, second)]:.2f}" if (first, second) in couplings else "none"
+                           for _, couplings in runs)
+        rows.append(f"| {first} to {second} | {cells} |")
+    return "\n".join(rows)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Wiring capacitance of the cup's plates in an extracted pc_core")
+    parser = argparse.ArgumentParser(description="Wiring capacitance of the cup's plates and of x, VINT, IN and vcm in an extracted pc_core")
     parser.add_argument("netlist", nargs="?", default="build/extracted/pc_core.spice")
+    parser.add_argument("--before", help="extracted netlist of an earlier layout, printed beside this one")
+    parser.add_argument("--largest", type=int, default=5, help="couplings listed for each net")
     args = parser.parse_args()
-    print(table(read_couplings(args.netlist)))
+
+    # read the layouts
+    after = read_couplings(args.netlist)
+    runs = [("after", after)]
+    if args.before:
+        runs.insert(0, ("before", read_couplings(args.before)))
+    else:
+        runs = [("this layout", after)]
+
+    # print the tables
+    print(plate_table(after))
+    print()
+    print(net_tables(runs, args.largest))
 
 
 if __name__ == "__main__":
