@@ -165,7 +165,7 @@ proc clash {a b} {
   return 0
 }
 # reorder a list of tracks so that no clashing pair are neighbours; where no net of the list can go
-# between them, a VSS track is put in as a shield (returned in shields when shield is 1)
+# between them and shield is 1, one VSS track is put in as a shield
 proc separate {nets before {shield 1}} {
   set out {}
   set last $before
@@ -226,8 +226,9 @@ for {set k $nrows} {$k >= 0} {incr k -1} {
   if {$k > 0} {
     set nets [lindex $down [expr {$k - 1}]]
     set upper [separate [concat [lfilter $nets $inner] [lfilter $inner [lfilter $inner $nets]]] [lindex $lower end]]
-    set first [lsearch -regexp $upper {^(VINT|x)$}]
-    if {$first >= 0} { set upper [linsert $upper $first -] }
+    set first [llength $upper]
+    foreach net $inner { if {$net in $upper} { set first [expr {min($first, [lsearch $upper $net])}] } }
+    if {$first < [llength $upper]} { set upper [linsert $upper $first -] }
   }
   # note every VSS track that no device reaches (a shield)
   set given(lo) [expr {$k == $nrows ? $capnets : [lindex $up $k]}]
@@ -248,13 +249,14 @@ for {set k $nrows} {$k >= 0} {incr k -1} {
 
 # every place where a net reaches a track: net -> list of {x channel group}
 array set reach {}
-# a vertical lead of a net from y to its track in channel k (group lo or hi), on Metal2 with a Via2 at
-# the track, or on Metal4 with a Via3
+# Metal4 lines drawn so far, which the inner columns keep clear of
 set m4 {}
 proc m4v {x y1 y2} {
   rect m4 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
   lappend ::m4 [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
 }
+# a vertical lead of a net from y to its track in channel k (group lo or hi), on Metal2 with a Via2 at
+# the track, or on Metal4 with a Via3
 proc lead {net x y k grp layer} {
   set yt $::track($k,$grp,$net)
   if {$layer eq "m4"} {
