@@ -85,17 +85,17 @@ python3 scripts/cup_wiring.py
 | x | 0.028 | 0.030 |
 | low | 0.014 | 0.011 |
 
-pb no longer couples to PDB or VINT, and to x by 0.025 fF. Of the 0.329 fF that is left between pa and
+pb no longer couples to PDB or VINT, and to x by 0.030 fF. Of the 0.328 fF that is left between pa and
 pb, about 0.17 fF belongs to the unit itself (TopMetal1 over the bottom plate's margin, which every C_f
 unit has as well) and about 0.16 fF to the TopMetal1 strap that leaves the top plate across that
-margin and to pb's island. About 0.3 fF of pb's 0.444 fF to IN lies between the drain and source
+margin and to pb's island. About 0.3 fF of pb's 0.445 fF to IN lies between the drain and source
 leads of the dump switch MB2, which are 0.51 um apart. That charge returns within each period, because
 pb goes back to V_CM before the next decision.
 
 Before the redraw the pa and pb tracks ran side by side with VSS, IN and x across the whole capacitor
 channel, and the pa and pb Metal4 columns were neighbours. Most of the coupling to pa and pb came from
-those runs. The x track now has VSS on both sides in the capacitor channel, which also took IN to x from
-11.25 fF to 2.27 fF.
+those runs. Taking x's track away from IN's in the capacitor channel also took IN to x from 11.25 fF to
+2.27 fF.
 
 ## Extracted wiring of x, VINT, IN and vcm
 
@@ -134,11 +134,11 @@ python3 scripts/cup_wiring.py --before OLD/build/extracted/pc_core.spice
 | IN to vcm | 22.10 | 3.17 |
 | IN to vcm_top | 3.41 | 0.15 |
 
-x's remaining 8.6 fF to VSS includes its four C_f bottom plates and their Via4 leads, which no
-routing removes. About 6 fF of VINT's coupling to casc, and 3 fF to load, lies between the
-alternating drain and source leads of the cascode devices MKU and MC. IN to PDB rose from 7.0 fF to
-22.9 fF, because their tracks are now neighbours in the gate channels, which the photodiode's 5 pF
-makes harmless.
+Magic returns the substrate capacitance to VSS, so x's 8.6 fF to VSS includes the ground capacitance
+of its tracks, its leads and the four C_f bottom plates. VINT's 6 fF to casc and 3 fF to load lie
+mostly in and under the cascode devices MKU and MC, whose drain and source stripes and leads
+alternate. IN to PDB rose from 7.0 fF to 22.9 fF, because their tracks are now neighbours in the gate
+channels. That coupling is in parallel with the photodiode's 5 pF.
 
 ## Packet and loop on the extracted core
 
@@ -172,17 +172,17 @@ at the three corners:
 | qpkt_fc (fC) | tt | 3.584 | 3.852 | 3.863 | 3.2 to 4.4 |
 | qpkt_fc (fC) | ss_cold | 4.076 | 4.283 | 4.279 | 3.2 to 4.4 |
 | qpkt_fc (fC) | ff_hot | 3.328 | 3.405 | 3.403 | 3.2 to 4.4 |
-| swing_mv (mV), step of the first dump | tt | 109.9 | 95.6 | 110.9 | |
+| swing_mv (mV), VINT's fall over the dump periods | tt | 109.9 | 95.6 | 110.9 | |
 | swing_mv (mV), step of the first dump | ss_cold | not run | 99.0 | 114.7 | |
 | swing_mv (mV), step of the first dump | ff_hot | 104.3 | 85.0 | 96.2 | |
 | ramp_match_pct (%) | tt | −0.95 | −8.48 | −1.89 | |
 | ramp_match_pct (%) | ss_cold | not run | −8.59 | −1.77 | |
 | ramp_match_pct (%) | ff_hot | −0.74 | −3.40 | −1.81 | |
 
-The crossover rose by 70% to 76% at every corner and is now 24% to 26% below the schematic's. The
-phase margin fell with it, to within 2 deg of the schematic's. The step of a dump in the packet bench
-is back to the schematic's at tt. The packet itself did not move, since the rewiring left the cup's
-plates as they were.
+The crossover rose by 69% to 76% at every corner and is now about 25% below the schematic's. The
+phase margin fell with it, to within 2 deg of the schematic's. VINT's fall over the two dump periods
+(swing_mv) is now within 1 mV of the schematic's at tt. The packet itself did not move, since the
+rewiring left the cup's plates as they were.
 
 At the start of this work the converter's own packet bench, with pc_core's layout set in
 signoff/photocounter.toml, gave 4.009 fC per packet at tt (against 3.987 fC on the schematic), a step
@@ -216,19 +216,20 @@ input devices' drain node (drain) is at 177 mV at ff_hot, against 243 mV once VI
 window. When the feedback switch closes, the stack returns to saturation, drain rises by 66 mV, and
 IN settles 0.89 mV lower than during the reset. The charge that this moves through the photodiode's
 5 pF and the input devices' gate capacitance is taken from C_f, which leaves VINT about 240 mV low at
-ff_hot (extrapolated back to the switch's closing). At tt the same figures are 10 mV, 0.17 mV and
-25 mV. The lower V_IN at ff_hot (the input device's VGS is smallest there) makes the squeeze worst.
+ff_hot (extrapolated back to the switch's closing). At tt the same three figures are 10 mV, 0.17 mV
+and 25 mV (drain's rise, IN's shift and VINT's offset). The lower V_IN at ff_hot (the input device's VGS is smallest there) makes the squeeze worst.
 
-The bench's own parts do not take part: both reset periods of the bench end in the same state to
-within 0.1 mV, which also equals the operating point that the .nodeset starts from, and the offset
-builds up only after the feedback switch closes. The converter starts every frame with the same
+The bench does not cause it. Both reset periods of the bench end in the same state to within 0.1 mV,
+which is also the operating point that the .nodeset starts from, and the offset builds up only after
+the feedback switch closes. The converter starts every frame with the same
 reset, so its frames should start below VTH in the same way (not run here). At ff_hot the charge is
 about 11.5 fC, some three packets, and the whole-circuit frame benches already contain it.
 
 ## Where the figures come from
 
 The extracted figures come from `signoff run signoff/pc_core.toml -j 1`, run on 2026-12-24 on commit
-86b5708 (before) and on the commit that drew this layout (after), each judging all three corners.
+86b5708 (before) and on commits 14bc079 and d082e13 (after, the same layout), each judging all three
+corners.
 The schematic figures come from `signoff sim signoff/pc_core.toml BENCH --corner C --schematic` on the
 same benches. The figures of VINT's start come from the core_packet deck with VINT, x, IN, PDB, drain
 and casc written out, run on the schematic at tt and ff_hot. The converter's own packet and
