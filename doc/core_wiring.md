@@ -212,18 +212,19 @@ cause is in the core, not in the bench.
 
 During the reset the OTA is in unity gain, so VINT sits at the summing node's level V_IN (0.274 V at tt,
 0.207 V at ff_hot), far below the window. At that output level the NMOS cascode stack is squeezed: the
-input devices' drain node (drain) is at 177 mV at ff_hot, against 243 mV once VINT is back in the
-window. When the feedback switch closes, the stack returns to saturation, drain rises by 66 mV, and
-IN settles 0.89 mV lower than during the reset. The charge that this moves through the photodiode's
-5 pF and the input devices' gate capacitance is taken from C_f, which leaves VINT about 240 mV low at
-ff_hot (extrapolated back to the switch's closing). At tt the same three figures are 10 mV, 0.17 mV
-and 25 mV (drain's rise, IN's shift and VINT's offset). The lower V_IN at ff_hot (the input device's VGS is smallest there) makes the squeeze worst.
+input devices' drain node (drain) is at 177 mV at ff_hot, against 242 mV to 243 mV while the loop
+integrates with VINT at 0.42 V to 0.47 V. When the feedback switch closes, the stack opens up, drain
+rises by 66 mV, and IN settles 0.89 mV lower than during the reset. The charge that this moves through
+the photodiode's 5 pF and the input devices' gate capacitance is taken from C_f, which leaves VINT
+about 240 mV low at ff_hot (extrapolated back to the switch's closing). At tt the same three figures
+(drain's rise, IN's shift and VINT's offset) are 10 mV, 0.17 mV and 25 mV. V_IN is lowest at ff_hot,
+where the input device's VGS is smallest, so the squeeze is worst there.
 
 The bench does not cause it. Both reset periods of the bench end in the same state to within 0.1 mV,
 which is also the operating point that the .nodeset starts from, and the offset builds up only after
-the feedback switch closes. The converter starts every frame with the same
-reset, so its frames should start below VTH in the same way (not run here). At ff_hot the charge is
-about 11.5 fC, some three packets, and the whole-circuit frame benches already contain it.
+the feedback switch closes. The converter starts every frame with the same reset, so its frames
+should start below VTH in the same way (not run here). At ff_hot the charge is about 11.5 fC, some
+three packets, and the whole-circuit frame benches already contain it.
 
 ## Where the figures come from
 
