@@ -229,9 +229,8 @@ three packets, and the whole-circuit frame benches already contain it.
 ## Where the figures come from
 
 The extracted figures come from `signoff run signoff/pc_core.toml -j 1`, run on 2026-12-24 on commit
-86b5708 (before) and on commits 14bc079 and d082e13 (after, the same layout), each judging all three
-corners.
-The schematic figures come from `signoff sim signoff/pc_core.toml BENCH --corner C --schematic` on the
-same benches. The figures of VINT's start come from the core_packet deck with VINT, x, IN, PDB, drain
+86b5708 (before) and on commits 14bc079, d082e13 and 6f89dfd (after, the same layout and the same
+figures), each judging all three corners. The schematic figures come from `signoff sim
+signoff/pc_core.toml BENCH --corner C --schematic` on the same benches. The figures of VINT's start come from the core_packet deck with VINT, x, IN, PDB, drain
 and casc written out, run on the schematic at tt and ff_hot. The converter's own packet and
 integrator_loop benches were not run on this layout.
