@@ -221,3 +221,24 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
 - The first core_packet bench took its ramps while PDB's replica driver was still returning from the
   reset and from the dumps, and the photodiode carries that return onto IN. The bench uses 6 nA, takes
   its ramps from periods 6 to 9 and 16 to 19, and balances charge over ten periods.
+- With the cup mended, the extracted core still halved the loop's crossover (4.5 MHz against 10.1 MHz
+  on the schematic at tt, core_loop) and raised the packet's residue at the next decision from 3.2 % to
+  7.8 % (converter's packet bench at tt). Every net had its Metal4 column on the right edge, so the x and
+  VINT tracks ran 35 um to 85 um to reach it and carried 67 fF and 83 fF. The FB and RTH switches now sit
+  beside the reset T-switch above C_f, x and VINT have their columns among their own leads, and a rule
+  list keeps IN, PDB, x and VINT off vcm and vcm_top (with VSS shield tracks where a channel has nothing
+  else to put between them). x carries 15 fF and VINT 29 fF, and the crossover is 7.6 MHz at tt
+  (doc/core_wiring.md, `signoff run signoff/pc_core.toml`).
+- The same ordering took IN to vcm from 22.1 fF to 3.2 fF and x to vcm_top from 9.5 fF to none. IN to
+  PDB rose from 7 fF to 23 fF, which sits in parallel with the photodiode's 5 pF.
+
+## Frame start at ff_hot
+
+- VINT does not start a frame at VTH. During the reset the OTA is in unity gain, so VINT sits at IN's
+  level (0.207 V at ff_hot, 0.274 V at tt), where the NMOS cascode stack is squeezed. When FB closes the
+  stack opens, the input devices' drain rises by 66 mV, IN settles 0.89 mV lower, and the charge that
+  this moves through the photodiode's 5 pF and the input gates is taken from C_f, so VINT starts about
+  240 mV under VTH at ff_hot and 25 mV under it at tt (core_packet deck on the schematic, internal nodes
+  written out, three scratch runs). The charge is the same in every frame, so it is an offset of about
+  three packets at ff_hot that the endpoint line removes; its effect on the first decisions of a frame
+  is not measured. Not repaired: a repair changes the core's reset.
