@@ -4,10 +4,10 @@ Whole converter in the dark, one 128-clock frame
 * no photocurrent, the shunt and junction stay
 iphoto in pdb 0
 
-.tran 0.5n 12.9u 0 0.1n
+.tran 0.5n 13.7u 0 0.1n
 
 .control
-save v(supply) v(in) v(pdb) v(xdut.vint) v(xdut.dmp) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
+save v(supply) v(vref) v(in) v(pdb) v(xdut.vint) v(xdut.dmp) v(xdut.xcore.pa) v(xdut.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 run
 meas tran supply_v find v(supply) at=1u
@@ -24,8 +24,8 @@ echo "vint_end_mv = $&vint_end_mv"
 * the photodiode's voltage, PDB less IN, early and late in the frame: its change times the 5 pF junction
 * is charge that the converter counts, and its sign sets the shunt current's
 let pdb_in = v(pdb) - v(in)
-meas tran pdb_in_early avg pdb_in from=0.3u to=0.5u
-meas tran pdb_in_late avg pdb_in from=12.6u to=12.8u
+meas tran pdb_in_early avg pdb_in from=1.1u to=1.3u
+meas tran pdb_in_late avg pdb_in from=13.4u to=13.6u
 let pdb_in_early_mv = 1000*pdb_in_early
 let pdb_in_late_mv = 1000*pdb_in_late
 echo "pdb_in_early_mv = $&pdb_in_early_mv"

@@ -3,12 +3,12 @@ Whole converter after an overload, two 100 nA frames, then two 10 nA frames
 
 * photocurrent above full scale, then a steady 10 nA
 * It starts from zero, because a current in the operating point would flow through the 500 Mohm shunt.
-iphoto in pdb pwl(0 0 10n 0 10.1n 100n 25.7u 100n 25.705u 10n)
+iphoto in pdb pwl(0 0 10n 0 10.1n 100n 26.5u 100n 26.505u 10n)
 
-.tran 0.5n 51.35u 0 0.1n
+.tran 0.5n 52.15u 0 0.1n
 
 .control
-save v(supply) v(xdut.vint) v(xdut.dmp) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
+save v(supply) v(vref) v(xdut.vint) v(xdut.dmp) v(xdut.xcore.pa) v(xdut.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 run
 meas tran supply_v find v(supply) at=1u

@@ -2,31 +2,73 @@
 * Expects the vectors inputs (nA of each frame), frames and supply_v. Prints count, dumps, vint_end and
 * over lines for each frame, read from the pins once DONE has loaded them, and the worst count and
 * worst dump difference over the frames, and keeps frame_counts and frame_overs for the deck.
-let dump = v(xdut.dmp) gt (0.5*supply_v)
+* The counter holds FRST for 8 clocks after RST_N rises at 120 ns, so period 0 of the first frame
+* starts at the rising clock edge of 0.9 us.
+let first_start = 0.9u
+let frame_length = 12.8u
+
+* packets delivered: the charge that each DMP pulse moves from plate B of the cup through the dump
+* switch, in packets, from the plate voltages at the edges of the pulse
+* DMP only marks the pulse. A pulse counts where more than half a packet passed, so a dump switch
+* that stays open, an open cup or a missing reference is not counted.
+let half_supply = 0.5*supply_v
+let plates = v(xdut.xcore.pa) - v(xdut.xcore.pb)
+let dump = v(xdut.dmp) gt half_supply
 let points = length(time)
-let rising = (dump[1,points-1] - dump[0,points-2]) gt 0.5
-let moment = time[1,points-1]
+let pulses = mean((dump[1,points-1] - dump[0,points-2]) gt 0.5)*(points-1)
+meas tran reference find v(vref) at=1u
+let frame_packets = vector(frames + 1)*0
+let packet_smallest = 0
+let pulse_uncounted_largest = 0
+let packets_all = 0
+let pulse = 1
+while pulse <= pulses
+  meas tran pulse_start when v(xdut.dmp)=$&half_supply rise=$&pulse
+  meas tran pulse_end when v(xdut.dmp)=$&half_supply fall=1 td=$&pulse_start
+  meas tran plates_start find plates at=$&pulse_start
+  meas tran plates_end find plates at=$&pulse_end
+  let charge = (plates_end - plates_start)/reference
+  let place = (pulse_start - first_start)/frame_length
+  let frame = floor(place)
+  let in_frame = (frame ge 0) * (frame lt frames) * ((place - frame)*frame_length ge 100n)
+  if in_frame
+    if charge gt 0.5
+      let frame_packets[frame] = frame_packets[frame] + 1
+      if (packets_all eq 0) | (charge lt packet_smallest)
+        let packet_smallest = charge
+      end
+      let packets_all = packets_all + 1
+    else
+      let pulse_uncounted_largest = 0.5*(pulse_uncounted_largest + charge + abs(pulse_uncounted_largest - charge))
+    end
+  end
+  let pulse = pulse + 1
+end
+if packets_all gt 0
+  echo "packet_smallest = $&packet_smallest"
+end
+echo "pulse_uncounted_largest = $&pulse_uncounted_largest"
+
 let frame_counts = vector(frames)*0
 let frame_overs = vector(frames)*0
 let count_worst = 0
 let dump_diff_worst = 0
 let frame = 0
 while frame < frames
-  let start = 100n + frame*12.8u
+  let start = first_start + frame*frame_length
   let loaded = start + 12.79u
   let code = 0
   let bit = 9
   while bit >= 0
     meas tran level find v(count{$&bit}) at=$&loaded
-    let code = 2*code + (level gt (0.5*supply_v))
+    let code = 2*code + (level gt half_supply)
     let bit = bit - 1
   end
   meas tran over_level find v(over) at=$&loaded
   meas tran vint_end find v(xdut.vint) at=$&loaded
-  let window = (moment ge (start + 100n)) * (moment lt (start + 12.8u))
-  let dumps = mean(rising*window)*length(moment)
+  let dumps = frame_packets[frame]
   let vint_end_mv = 1000*vint_end
-  let overload = over_level gt (0.5*supply_v)
+  let overload = over_level gt half_supply
   let difference = abs(dumps - code)
   let frame_counts[frame] = code
   let frame_overs[frame] = overload
