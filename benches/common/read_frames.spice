@@ -8,9 +8,10 @@ let first_start = 0.9u
 let frame_length = 12.8u
 
 * packets delivered: the charge that each DMP pulse moves from plate B of the cup through the dump
-* switch, in packets, from the plate voltages at the edges of the pulse
+* switch, in packets, from the change of the plate voltages over the pulse
 * DMP only marks the pulse. A pulse counts where more than half a packet passed, so a dump switch
-* that stays open, an open cup or a missing reference is not counted.
+* that stays open, an open cup or a missing reference is not counted. Plate A starts to rise a gate
+* delay before DMP does, while plate B floats, so the plates are read 1 ns before DMP rises.
 let half_supply = 0.5*supply_v
 let plates = v(xdut.xcore.pa) - v(xdut.xcore.pb)
 let dump = v(xdut.dmp) gt half_supply
@@ -25,7 +26,8 @@ let pulse = 1
 while pulse <= pulses
   meas tran pulse_start when v(xdut.dmp)=$&half_supply rise=$&pulse
   meas tran pulse_end when v(xdut.dmp)=$&half_supply fall=1 td=$&pulse_start
-  meas tran plates_start find plates at=$&pulse_start
+  let before = pulse_start - 1n
+  meas tran plates_start find plates at=$&before
   meas tran plates_end find plates at=$&pulse_end
   let charge = (plates_end - plates_start)/reference
   let place = (pulse_start - first_start)/frame_length
