@@ -4,7 +4,7 @@ Whole converter in the dark, one 128-clock frame
 * no photocurrent, the shunt and junction stay
 iphoto in pdb 0
 
-.tran 0.5n 12.9u 0 0.1n
+.tran 0.5n 12.9u 0 2n
 
 .control
 save v(supply) v(in) v(pdb) v(xdut.vint) v(xdut.dmp) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)

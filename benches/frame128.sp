@@ -6,7 +6,7 @@ Whole converter, five 128-clock frames at 1, 4, 8, 16 and 31 nA
 iphoto in pdb pwl(0 0 10n 0 10.1n 1n 12.9u 1n 12.905u 4n 25.7u 4n 25.705u 8n 38.5u 8n 38.505u 16n
 + 51.3u 16n 51.305u 31n)
 
-.tran 0.5n 64.1u 0 0.1n
+.tran 0.5n 64.1u 0 2n
 
 .control
 save v(supply) v(in) v(xdut.vint) v(xdut.xcore.vcm) v(xdut.dmp) i(vsupply) v(over) v(count9) v(count8)

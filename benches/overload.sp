@@ -5,7 +5,7 @@ Whole converter after an overload, two 100 nA frames, then two 10 nA frames
 * It starts from zero, because a current in the operating point would flow through the 500 Mohm shunt.
 iphoto in pdb pwl(0 0 10n 0 10.1n 100n 25.7u 100n 25.705u 10n)
 
-.tran 0.5n 51.35u 0 0.1n
+.tran 0.5n 51.35u 0 2n
 
 .control
 save v(supply) v(xdut.vint) v(xdut.dmp) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)

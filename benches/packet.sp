@@ -34,7 +34,7 @@ cpd in pdb 5p
 rpd in pdb 500meg
 
 .include $ROOT/benches/common/simulator_options.spice
-.tran 0.5n 31.6u 0 0.1n
+.tran 0.5n 31.6u 0 2n
 
 .control
 save v(vdd) v(vint) v(dmp) v(in) v(pdb) v(xcore.vcm) i(vphoto)

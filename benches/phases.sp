@@ -40,16 +40,10 @@ cdec dec 0 10f
 .save v(clk) v(ck) v(p1) v(p2) v(dmp) v(cmb) v(rug) v(rugb) v(rth) v(rthb) v(fb) v(fbb) v(pds) v(dec)
 + v(xphases.dec_clock) i(vmeter)
 * every internal node of the block, for the rail excursion
-.save v(xphases.clk_int) v(xphases.delay_out_mid) v(xphases.delay_out) v(xphases.dec_clock)
-+ v(xphases.dec_in) v(xphases.dec_q) v(xphases.dec_qn) v(xphases.phase_clock_mid)
-+ v(xphases.phase_clock) v(xphases.phase_clock_n) v(xphases.p1_raw) v(xphases.p2_raw)
-+ v(xphases.p1_late_mid) v(xphases.p1_late) v(xphases.p2_late_mid) v(xphases.p2_late)
-+ v(xphases.rug_n) v(xphases.rug_late_mid) v(xphases.rug_late) v(xphases.rth_late_mid)
-+ v(xphases.rth_late) v(xphases.start_half_mid) v(xphases.start_half) v(xphases.start_end_mid)
-+ v(xphases.start_end) v(xphases.x5.net1) v(xphases.x5.net2) v(xphases.x5.net3) v(xphases.x5.net4)
-+ v(xphases.x5.net5) v(xphases.x5.net6) v(xphases.x5.net7) v(xphases.x5.net8) v(xphases.x5.net9)
-+ v(xphases.x5.net10) v(xphases.x5.net11) v(xphases.x5.net12) v(xphases.x5.clkneg)
-+ v(xphases.x5.clkpos)
+.save v(xphases.capture_ramp) v(xphases.dec_clock) v(xphases.dec_clock_n) v(xphases.dec_in)
++ v(xphases.master) v(xphases.master_n) v(xphases.master_fb) v(xphases.slave) v(xphases.slave_fb)
++ v(xphases.settle_ramp) v(xphases.settled) v(xphases.guard_ramp) v(xphases.guard) v(xphases.rug_n)
++ v(xphases.rth_ramp) v(xphases.fb_ramp) v(xphases.start_ramp)
 
 .control
 set noaskquit
@@ -214,13 +208,11 @@ end
 
 meas tran supply_current avg i(vmeter) from=100n to=1.3u
 
-* worst excursion above VDD and below VSS after the first period, over the block's own nets and outputs,
-* and separately over the internal stack nodes of the kit's flip-flop (sg13g2_dfrbp_1), which the block
-* uses as it is
+* worst excursion above VDD and below VSS after the first period, over the block's own nets and outputs
 let late_window = time ge 100n
 let above = -1
 let below = -1
-foreach node xphases.clk_int xphases.delay_out_mid xphases.delay_out xphases.dec_clock xphases.dec_in xphases.dec_q xphases.dec_qn xphases.phase_clock_mid xphases.phase_clock xphases.phase_clock_n xphases.p1_raw xphases.p2_raw xphases.p1_late_mid xphases.p1_late xphases.p2_late_mid xphases.p2_late xphases.rug_n xphases.rug_late_mid xphases.rug_late xphases.rth_late_mid xphases.rth_late xphases.start_half_mid xphases.start_half xphases.start_end_mid xphases.start_end ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec
+foreach node xphases.capture_ramp xphases.dec_clock xphases.dec_clock_n xphases.dec_in xphases.master xphases.master_n xphases.master_fb xphases.slave xphases.slave_fb xphases.settle_ramp xphases.settled xphases.guard_ramp xphases.guard xphases.rug_n xphases.rth_ramp xphases.fb_ramp xphases.start_ramp ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec
   let above = max(above, vecmax(v($node)*late_window) - supply)
   let below = max(below, -vecmin(v($node)*late_window))
 end
@@ -228,16 +220,6 @@ let above_vdd_mv = 1000*above
 let below_vss_mv = 1000*below
 echo "above_vdd_mv = $&above_vdd_mv"
 echo "below_vss_mv = $&below_vss_mv"
-let above = -1
-let below = -1
-foreach node xphases.x5.net1 xphases.x5.net2 xphases.x5.net3 xphases.x5.net4 xphases.x5.net5 xphases.x5.net6 xphases.x5.net7 xphases.x5.net8 xphases.x5.net9 xphases.x5.net10 xphases.x5.net11 xphases.x5.net12 xphases.x5.clkneg xphases.x5.clkpos
-  let above = max(above, vecmax(v($node)*late_window) - supply)
-  let below = max(below, -vecmin(v($node)*late_window))
-end
-let kit_ff_above_vdd_mv = 1000*above
-let kit_ff_below_vss_mv = 1000*below
-echo "kit_ff_above_vdd_mv = $&kit_ff_above_vdd_mv"
-echo "kit_ff_below_vss_mv = $&kit_ff_below_vss_mv"
 
 * report
 let gap_p1_p2_ns = gap_p1_p2*1e9

@@ -47,22 +47,13 @@ acounter [clk_d rst_n_d frame_sel_d dec_d]
 + pc_frame_counter
 .model pc_frame_counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pc_frame_counter.vvp"]
 
-* counter outputs through kit gates
+* counter outputs
+* COUNT and DONE drive no analog block, so the bridge drives those pins itself. FRST and OVER drive
+* pc_phases and the start gate, so they pass through kit gates.
 abridge_out [count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d done_d over_d frst_d]
-+ [count9_a count8_a count7_a count6_a count5_a count4_a count3_a count2_a count1_a count0_a done_a over_a frst_a]
++ [COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE over_a frst_a]
 + pc_logic_out
 .model pc_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
-xbuf_count9 COUNT9 count9_a VDD VSS sg13g2_buf_1
-xbuf_count8 COUNT8 count8_a VDD VSS sg13g2_buf_1
-xbuf_count7 COUNT7 count7_a VDD VSS sg13g2_buf_1
-xbuf_count6 COUNT6 count6_a VDD VSS sg13g2_buf_1
-xbuf_count5 COUNT5 count5_a VDD VSS sg13g2_buf_1
-xbuf_count4 COUNT4 count4_a VDD VSS sg13g2_buf_1
-xbuf_count3 COUNT3 count3_a VDD VSS sg13g2_buf_1
-xbuf_count2 COUNT2 count2_a VDD VSS sg13g2_buf_1
-xbuf_count1 COUNT1 count1_a VDD VSS sg13g2_buf_1
-xbuf_count0 COUNT0 count0_a VDD VSS sg13g2_buf_1
-xbuf_done DONE done_a VDD VSS sg13g2_buf_1
 xbuf_over OVER over_a VDD VSS sg13g2_buf_1
 xbuf_frst FRST frst_a VDD VSS sg13g2_buf_1
 
