@@ -4,7 +4,7 @@ Whole converter in the dark, one 128-clock frame
 * no photocurrent, the shunt and junction stay
 iphoto in pdb 0
 
-.tran 0.5n 13.7u 0 0.1n
+.tran 0.5n 13.7u 0 2n
 
 .control
 save v(supply) v(vref) v(in) v(pdb) v(xdut.vint) v(xdut.dmp) v(xdut.xcore.pa) v(xdut.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)

@@ -6,7 +6,7 @@ Whole converter, five 128-clock frames at 1, 4, 8, 16 and 31 nA
 iphoto in pdb pwl(0 0 10n 0 10.1n 1n 13.7u 1n 13.705u 4n 26.5u 4n 26.505u 8n 39.3u 8n 39.305u 16n
 + 52.1u 16n 52.105u 31n)
 
-.tran 0.5n 64.9u 0 0.1n
+.tran 0.5n 64.9u 0 2n
 
 .control
 save v(supply) v(vref) v(in) v(xdut.vint) v(xdut.xcore.vcm) v(xdut.dmp) v(xdut.xcore.pa) v(xdut.xcore.pb) i(vsupply) v(over) v(count9) v(count8)
