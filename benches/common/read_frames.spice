@@ -16,7 +16,8 @@ let half_supply = 0.5*supply_v
 let plates = v(xdut.xcore.pa) - v(xdut.xcore.pb)
 let dump = v(xdut.dmp) gt half_supply
 let points = length(time)
-let pulses = mean((dump[1,points-1] - dump[0,points-2]) gt 0.5)*(points-1)
+* Round the number of pulses, as the mean times the length can fall just short of a whole number.
+let pulses = floor(mean((dump[1,points-1] - dump[0,points-2]) gt 0.5)*(points-1) + 0.5)
 meas tran reference find v(vref) at=1u
 let frame_packets = vector(frames + 1)*0
 let packet_smallest = 0
