@@ -34,7 +34,7 @@ cpd in pdb 5p
 rpd in pdb 500meg
 
 .include $ROOT/benches/common/simulator_options.spice
-.tran 0.5n 31.6u 0 2n
+.tran 0.5n 41.6u 0 2n
 
 .control
 save v(vdd) v(vint) v(dmp) v(in) v(pdb) v(xcore.vcm) i(vphoto)
@@ -42,19 +42,20 @@ run
 
 * stop unless the run reached its end
 let finished = 0
-meas tran supply find v(vdd) at=31.5u
+meas tran supply find v(vdd) at=41.5u
 if length(supply) > 0
   let finished = 1
 end
 if finished < 1
-  echo "transient did not reach 31.5 us"
+  echo "transient did not reach 41.5 us"
   quit 1
 end
 
 * sample VINT just before each decision and flag each dump
+* 400 periods keep at least 100 dumps inside the charge-balance window with the largest packet (ss_cold)
 let period = 100n
 let first = 15
-let count = 300
+let count = 400
 let level = vector(count)
 let dumped = vector(count)
 let k = 0
