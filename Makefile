@@ -38,7 +38,7 @@ $(COUNTER): rtl/pc_frame_counter.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # Typical whole-circuit frames
-frames: netlist rtl
+frames: netlist rtl layout
 	signoff sim signoff/photocounter.toml frame128 --corner tt
 
 test: pytest signoff
