@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from datetime import date
 from pathlib import Path
 
@@ -16,6 +17,41 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 BLOCK_BENCHES = ["packet", "comparator", "integrator_loop", "bias_startup", "phases"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 END = "<!-- end of results -->"
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.M)
+
+
+def holds_cell(deck, cell):
+    """True where a deck or a file that it includes from the project instantiates the cell."""
+    text = Path(deck).read_text()
+    if re.search(rf"\b{cell}\s*$", text, re.M):
+        return True
+    return any(holds_cell(path, cell) for path in INCLUDE.findall(text) if Path(path).is_file())
+
+
+def drawn_rows(config, cell):
+    """The 'about' text of every row whose bench holds the drawn cell."""
+    settings = tomllib.loads(Path(config).read_text())
+    specs = list(settings.get("spec", []))
+    if "include" in settings:
+        specs += tomllib.loads(Path(settings["include"]).read_text()).get("spec", [])
+    decks = {bench["name"]: bench.get("deck") for bench in settings.get("bench", [])}
+    rows = set()
+    for spec in specs:
+        deck = decks.get(spec["figure"].split(".")[0])
+        if deck and holds_cell(deck, cell):
+            rows.add(spec["about"])
+    return rows
+
+
+def mark_extracted(table, rows):
+    """Say 'on the extracted core' in the status of the rows whose bench holds the drawn cell."""
+    lines = []
+    for line in table.splitlines():
+        cells = line.split(" | ")
+        if cells[0].lstrip("| ") in rows:
+            line = line.replace("on the schematic |", "on the extracted core |")
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def main():
@@ -23,6 +59,7 @@ def main():
     parser.add_argument("--config", default="photocounter", help="configuration name under build/signoff")
     parser.add_argument("--core", default="pc_core", help="configuration name of the drawn core")
     parser.add_argument("--run", required=True, help="name of the run folder to make under runs/")
+    parser.add_argument("--commit", default="HEAD", help="commit that the run was made on")
     args = parser.parse_args()
 
     source = Path("build/signoff") / args.config
@@ -40,7 +77,7 @@ def main():
     for path in (table, values):
         shutil.copy(path, record / path.name)
     shutil.copy(core_table, record / f"{args.core}_table.md")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "rev-parse", "--short", args.commit], capture_output=True, text=True).stdout.strip()
     verdict = re.search(r'"verdict"\s*:\s*"([^"]+)"', report.read_text())
     print(f"readme_results: run {args.run}, commit {commit}, verdict {verdict[1] if verdict else 'unknown'}")
 
@@ -62,14 +99,19 @@ def main():
         check = checks.get(name, {})
         summary = "; ".join(f"{i['name']}: {i['text']}" for i in check.get("items", [])) or "no item"
         drawn.append(f"{name.upper()} {check.get('status', 'not run')} ({summary})")
+    extracted = drawn_rows(Path("signoff") / f"{args.config}.toml", args.core)
+    if not extracted:
+        print(f"readme_results: no row's bench holds {args.core}", file=sys.stderr)
+        return 1
     body = (
         f"{BEGIN}\n"
         f"Run `{args.run}` (`signoff run signoff/{args.config}.toml` on commit {commit}, {date.today()}), "
-        f"kept in runs/{args.run}/. The status of each row says whether its figures come from the "
-        f"extracted core or from schematics: every bench that holds {args.core} simulates its extraction, "
-        f"and the comparator, phases and bias benches hold schematic cells only. "
+        f"kept in runs/{args.run}/. Every bench that holds {args.core} simulates its extraction, with the "
+        f"other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, "
+        f"kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). "
+        f"The comparator, phases and bias benches hold schematic cells only. "
         f"Verdict of that run: {verdict[1] if verdict else 'unknown'}.\n\n"
-        f"{table.read_text().strip()}\n\n"
+        f"{mark_extracted(table.read_text().strip(), extracted)}\n\n"
         f"The drawn core, `signoff run signoff/{args.core}.toml` in the same run: verdict "
         f"{core_json.get('verdict', 'unknown')}; {', '.join(drawn)}; area "
         f"{area:.0f} um2, {wiring:.0f} fF of extracted wiring capacitance. Its rows simulate the "
