@@ -148,24 +148,27 @@ same form. "Run" names where the status was seen.
      - Cause found (design notes): a gate or latch that switches inside a long step makes Newton
        diverge until the kit's PSP model returns NaN, and ngspice retries every shorter step from that
        NaN iterate, because compiled (OSDI) models start from the last iterate and PSP has no voltage
-       limiting. The remedy of the cause is in the tools; the decks cap the step at 0.1 ns, stated once
-       in benches/common/simulator_options.spice, which lowers the rate of the stop. The packet bench
-       starts its frame with a reset, so its operating point converges.
+       limiting. The remedy of the cause is in the tools. The decks step onto a grid of points repeated
+       every clock period (benches/common/step_control.spice, included once from
+       benches/common/simulator_options.spice), so every latch regenerates inside steps of at most
+       about half its time constant. The packet bench starts its frame with a reset, so its operating
+       point converges.
      - frame128, dark128, overload, packet at every corner; runs/diagnosis-2026-12-23-c1
-     - Open as a 'tool:' item in signoff/pending. In signoff sim runs of this commit before CI, with the
-       0.1 ns cap, frame128 completed at tt, ss_cold and ff_hot, dark128 at the three corners and in its
-       ten mismatch samples, and packet at the three corners; overload still stopped at tt (46.3 us).
+     - Open as a 'tool:' item in signoff/pending, because the cause is in ngspice. With the grid every
+       whole-circuit run of run signoff-2026-12-24-ci1 finished at the three corners and in the ten
+       mismatch samples, overload at tt included, and so did three steady-input frames at tt
+       (runs/steady-2026-12-24).
    * - C2
      - The long-L delay stages of pc_phases push their outputs up to 0.44 V above the supply at each
        clock edge, and the comparator's int_a and int_b reach 1.485 V at ff_hot.
      - erodes margin
      - Delay stages at L = 0.5 um, each timed by a MIM load; the phases and comparator benches print the
        worst excursion above VDD and below VSS of their nodes.
-     - phases above_vdd_mv, below_vss_mv, kit_ff_above_vdd_mv, kit_ff_below_vss_mv; comparator
+     - phases above_vdd_mv, below_vss_mv; comparator
        above_vdd_mv, below_vss_mv
-     - Partly fixed (signoff sim, schematic, commit 97b5678 and later). pc_phases' own nodes stay within
-       112 mV of the rails at the three corners; the internal stack nodes of the kit's flip-flop reach
-       227 mV below VSS and 213 mV above VDD, which is the kit cell's own behaviour. The comparator's
+     - Partly fixed. pc_phases, rebuilt with its own flip-flop, keeps its nodes within 115 mV of the
+       rails at the three corners (phases bench, run signoff-2026-12-24-ci1); the internal stack nodes
+       of the kit's NAND and AND gates reach about 0.16 V below VSS. The comparator's
        preamplifier outputs (amp_n, amp_p) are kicked 116 mV (tt) and 294 mV (ff_hot) above VDD when
        its second stage resets: open, listed in signoff/pending.
    * - C3
@@ -185,12 +188,11 @@ same form. "Run" names where the status was seen.
        the first falling clock edge, RUG is FRST and CLK), so IN steps by about 5 mV in period 0; the
        photodiode couples the step onto PDB, and PDB's return over several hundred nanoseconds after
        period 0 moves about 1.5 packets of counted charge, in proportion to the replica offset. With
-       RST_N held for 5.02 us the same sample counts 0 at the same -2 mV offset. Repair not made yet:
-       a reset of several microseconds before the first frame, in the README's start-up and in every
-       whole-circuit deck. The drawn core (layout/pc_core.tcl) places
-       the V_CM and PDB replica units in the middle of the input device's units in each of the four
-       stacked rows; the mismatch run still uses the schematic, whose mismatch does not depend on
-       placement.
+       RST_N held for 5.02 us the same sample counts 0 at the same -2 mV offset. Fixed (D2): the
+       counter holds the integrator in reset for 8 clocks after RST_N, and all ten samples count 0 in
+       run signoff-2026-12-24-ci1 (extracted core), sample 1 at -2.0 mV of PDB - IN included. The
+       remaining input offset current (the shunt's 2 pA per mV of PDB - IN) is not stated in a
+       datasheet yet.
    * - C4
      - The first 10 nA frame after overload reads 39 against a steady 34 at tt.
      - breaks function
@@ -200,17 +202,18 @@ same form. "Run" names where the status was seen.
        a waveform. The switch is now 8 um (about 1 ns) and the pulse 13 ns to 28 ns over the corners,
        inside the 50 ns reset.
      - overload recovery_counts
-     - Open. In signoff sim runs before CI, overload at ss_cold read 33 then 31 (2 counts, against at
-       most 1), and at tt it stopped at 46.3 us (C1); at ff_hot it read 36 then 35 (1 count).
+     - Open. In run signoff-2026-12-24-ci1 (extracted core) the first 10 nA frame after overload reads
+       32 against a steady 30 at ss_cold (2 counts, against at most 1), 34 against 33 at tt and 34
+       against 33 at ff_hot. The overload bench no longer stops at tt.
    * - C5
      - frame128 takes about 30 minutes on one core with its 0.2 ns step cap, against 15.
      - erodes the CI budget
      - Let the step grow once C1 is fixed, and check the counts against a tight run.
      - frame128 run time
-     - Open. With the cause of C1 in the tools, the step cannot grow through the quiet part of a period
-       (copies with 5 ns steps there stopped, see C1), and the 0.1 ns cap takes about 50 minutes of one
-       core for frame128 (58.4 to 59.8 minutes in run signoff-2026-12-23-ci4, whose whole .ci/run took
-       about 80 minutes on 8 cores).
+     - Partly met (see D4). The decks step onto a grid that is fine only where the circuit switches,
+       and pc_phases and the counter outputs have fewer devices. frame128 takes 17.9 to 18.7 minutes of
+       one core alone and 22.7 to 23.5 minutes in run signoff-2026-12-24-ci1, whose whole .ci/run took
+       34 minutes on 8 cores. The counts of one 16 nA frame agree with a run at the 0.1 ns cap.
    * - C6
      - doc/block_figures.md gave 0.0 minutes for every run, from file dates that do not span a run.
      - false figure
@@ -233,3 +236,79 @@ same form. "Run" names where the status was seen.
      - integrator_loop, packet, the model
      - Open.
 
+
+Drawn core
+----------
+
+The drawn core and the whole circuit were read again as a design review once pc_core was drawn (commit
+dc84658). Its findings are below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The extraction put 11.55 fF of wiring between the cup's plates, in parallel with the 12.05 fF
+       cup, and 8.74 fF from pb to x, so the packet grew from 3.6 fC to 6.7 fC at tt and the fill at
+       31 nA would fall to about half. No row saw it.
+     - breaks function
+     - The four cup switches sit in a row of their own above the cup with short straps and one lead
+       to each plate, a VSS line between the leads and a dummy unit on each side of the cup. pa to pb
+       is 0.33 fF (doc/core_wiring.md). The loads on x and VINT were cut from 67 fF and 83 fF to
+       15 fF and 29 fF in the same pass.
+     - pc_core.toml packet_charge_extracted (core_packet, 3.2 fC to 4.4 fC); every whole-circuit row,
+       which now simulates the extracted core
+     - Fixed. The packet on the extracted core alone is 3.91 fC at tt, 4.27 fC at ss_cold and 3.47 fC at ff_hot (signoff run signoff/pc_core.toml in run signoff-2026-12-24-ci1); in the converter the fill at 31 nA is 80.31 % at tt and 73.23 % to 85.83 % over the corners (run signoff-2026-12-24-ci1, extracted core).
+   * - D2
+     - The counter loaded FRAME_SEL only when a frame closed, so the first frame after reset was 128
+       clocks whatever FRAME_SEL said. The same first frame counted 2 in the dark in mismatch sample 1
+       (C3), because the integrator had not closed once before it began.
+     - breaks function
+     - A frame takes its length from FRAME_SEL at its own start. After RST_N rises the counter holds
+       FRST for 8 clocks, so the integrator closes in unity gain several times before the first
+       frame, and reports no frame until the first whole one ends.
+     - tests/test_frame_counter.py (both lengths after reset, no unknown output); dark128 and its
+       ten mismatch samples
+     - Fixed. The counter test fails on the old counter and passes on the new one. dark128 counts 0 at the three corners and in all ten mismatch samples, sample 1 included (run signoff-2026-12-24-ci1, extracted core).
+   * - D3
+     - dump_count_match and dark_dump_count_match counted rising edges of DMP, which comes from the
+       same flip-flop that the counter counts, so both rows passed with the dump switch open.
+     - erodes verification
+     - A pulse of DMP counts as a packet only where the cup's plate voltage difference changed by
+       more than half of VREF during it, which is the charge that passed through the dump switch.
+     - frame128 and dark128 dump_count_diff; a scratch copy with the dump switch's gate on VSS
+     - Fixed. A scratch copy of frame128 at tt (schematic) with the dump switch's gate on VSS counted 117 in its first frame while the reader found 0 packets (every DMP pulse moved 0.205 packet), so dump_count_diff was 117 against at most 0; the DMP-edge figure would have read 0. With the switch working each pulse reads 0.96 to 0.98 packet. Not a CI fault, because frame128 is too long to rerun at every corner.
+   * - D4
+     - frame128 with a steady 8 nA input stopped with 'timestep too small' at 4.00114 us at tt, and
+       one sign-off run's simulations took about 530 core-minutes (frame128 about an hour a corner).
+     - breaks verification
+     - pc_phases from 146 to 92 transistors, the counter's COUNT and DONE pins driven by their bridges,
+       and a periodic grid of source corners (benches/common/step_control.spice) in place of the
+       0.1 ns cap, with short steps only where the circuit switches.
+     - frame128, dark128, overload and three steady-input runs at tt (runs/steady-2026-12-24); the
+       run times of the sign-off run
+     - Partly met. No deck stopped: frame128, dark128, overload and the steady 0.27, 8 and 31 nA frames ran to the end at tt (runs/steady-2026-12-24, schematic), and every run of run signoff-2026-12-24-ci1, extracted core finished. frame128 takes 17.9 to 18.7 minutes of one core alone and 22.7 to 23.5 in the sign-off run with eight runs sharing the cores, and the sign-off run's simulations add up to 210 core-minutes against 200: open in signoff/pending. The cause stays in ngspice (C1).
+   * - D5
+     - pc_core.toml's one row held pc_bias and pc_comparator, which are not drawn, so signoff did not
+       count it, and it could not see the packet.
+     - erodes verification
+     - Two rows on pc_core alone, with the bias lines, the comparator's input load and the switch
+       phases made in the bench from kit devices: the loop's phase margin (core_loop) and the packet
+       per dump (core_packet).
+     - signoff/pc_core.toml
+     - Fixed. signoff run signoff/pc_core.toml ends SIGNOFF PASS: phase margin 107.0 deg at tt, 101.2 at ss_cold and 112.4 at ff_hot, packet 3.47 fC to 4.27 fC against 3.2 fC to 4.4 fC (run signoff-2026-12-24-ci1), with DRC, LVS and the planted layout fault.
+   * - D6
+     - Found while the core was redrawn: VINT does not start a frame at VTH. The unity-gain reset parks
+       VINT at IN's level (0.21 V at ff_hot), and when FB closes the input stack opens up and takes
+       charge from C_f, so VINT starts about 240 mV under VTH at ff_hot and 25 mV under it at tt.
+     - erodes margin
+     - None yet. The charge is the same in every frame, so it is an offset that the endpoint line
+       removes; a repair changes the core's reset.
+     - core_packet (scratch copies with inner nodes written out); frame128 inl_counts at ff_hot
+     - Open, listed in signoff/pending.

@@ -33,18 +33,18 @@ simulation through ngspice's d_cosim with Icarus Verilog.
 ## Results
 
 <!-- results: written by scripts/readme_results.py -->
-Run `signoff-2026-12-23-ci4` (`signoff run signoff/photocounter.toml` on commit fee78de, 2026-12-24), kept in runs/signoff-2026-12-23-ci4/. Every figure of this table comes from transistor-level schematics: the whole-circuit and block benches do not use the drawn core yet. Verdict of that run: OPEN.
+Run `signoff-2026-12-24-ci1` (`signoff run signoff/photocounter.toml` on commit 3d5ee31, 2026-12-24), kept in runs/signoff-2026-12-24-ci1/. Every bench that holds pc_core simulates its extraction, with the other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). The comparator, phases and bias benches hold schematic cells only. Verdict of that run: FAIL.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest count error from the endpoint line, 128-clock frame, 1, 4, 8, 16 and 31 nA, typical | at most 1 | 1 | counts | tt | 1 | 1 | met on the schematic |
-| Largest count error from the endpoint line, 128-clock frame, 1, 4, 8, 16 and 31 nA, extracted core, every corner | at most 2 | 1.2 | counts | ff_hot | 0.7 | 1.2 | met on the schematic |
-| Share of clocks that fire at 31 nA, 128-clock frame, typical | at least 78, at most 92 | 83.46 | % | tt | 83.46 | 83.46 | met on the schematic |
-| Share of clocks that fire at 31 nA, 128-clock frame, every corner | at least 70, at most 97 | 75.59 | % | ss_cold | 75.59 | 89.76 | met on the schematic |
-| Count with no photocurrent, 128-clock frame, every corner | at most 1 | 1 | counts | tt | 0 | 1 | met on the schematic |
-| Count with no photocurrent, 128-clock frame, mismatch run at typical | at most 1 | 2 | counts | tt sample 1 | 0 | 2 | missed on the schematic |
-| Total supply power, whole circuit on transistors, typical | at most 0.12 | 0.062972 | mW | tt | 0.062972 | 0.062972 | met on the schematic |
-| Integrator loop phase margin with its feedback capacitor, the photodiode and the comparator load, extracted, every corner | at least 55 | 100.34 | deg | ss_cold | 100.34 | 112.17 | met on the schematic |
+| Largest count error from the endpoint line, 128-clock frame, 1, 4, 8, 16 and 31 nA, typical | at most 1 | 0.5 | counts | tt | 0.5 | 0.5 | met on the extracted core |
+| Largest count error from the endpoint line, 128-clock frame, 1, 4, 8, 16 and 31 nA, extracted core, every corner | at most 2 | 0.8 | counts | ff_hot | 0 | 0.8 | met on the extracted core |
+| Share of clocks that fire at 31 nA, 128-clock frame, typical | at least 78, at most 92 | 80.31 | % | tt | 80.31 | 80.31 | met on the extracted core |
+| Share of clocks that fire at 31 nA, 128-clock frame, every corner | at least 70, at most 97 | 73.23 | % | ss_cold | 73.23 | 85.83 | met on the extracted core |
+| Count with no photocurrent, 128-clock frame, every corner | at most 1 | 0 | counts | tt | 0 | 0 | met on the extracted core |
+| Count with no photocurrent, 128-clock frame, mismatch run at typical | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met on the extracted core |
+| Total supply power, whole circuit on transistors, typical | at most 0.12 | 0.061367 | mW | tt | 0.061367 | 0.061367 | met on the extracted core |
+| Integrator loop phase margin with its feedback capacitor, the photodiode and the comparator load, extracted, every corner | at least 55 | 101.23 | deg | ss_cold | 101.23 | 112.65 | met on the extracted core |
 | Bias current error 20 us after the end of a 10 us supply ramp, every corner | at most 5 | 0 | % | tt | 0 | 0 | met on the schematic |
 | Model, largest count error from the endpoint line, 1024-clock frame, 16 log-spaced inputs from 1 to 31 nA, every corner | at most 2 |  | counts |  |  |  | not measured |
 | Model against transistors, largest count difference at 1, 4, 8, 16 and 31 nA, 128-clock frame, typical | at most 1 |  | counts |  |  |  | not measured |
@@ -55,34 +55,36 @@ Run `signoff-2026-12-23-ci4` (`signoff run signoff/photocounter.toml` on commit 
 | Frame counter, worst setup and hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Transistors, largest count error from the endpoint line, 1024-clock frame, typical (make target) | at most 2 |  | counts |  |  |  | not measured (stretch) |
 | Model, count noise at 16 nA, 1024-clock frame (estimate from .noise) | at most 0.5 |  | counts rms |  |  |  | not measured (stretch) |
-| Area of the drawn core | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Packets delivered less counts, largest over the five frames; every counted decision must be a delivered packet | at most 0 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| Packets delivered less count in the dark frame | at most 0 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| 10 nA frame after two 100 nA frames, difference from the steady 10 nA count | at most 1 |  | counts |  |  |  | not measured |
+| Area of the drawn core | no limit | 9508.3 | um2 | the bounding box of pc_core | 9508.3 | 9508.3 | measured (stretch) |
+| Packets delivered less counts, largest over the five frames; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
+| Packets delivered less count in the dark frame; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
+| 10 nA frame after two 100 nA frames, difference from the steady 10 nA count | at most 1 | 2 | counts | ss_cold | 1 | 2 | missed on the extracted core |
 | Reference current of the ramped bias 20 us after the ramp; a bias stuck off reads far below 2 uA | at least 2, at most 5 | 4.843 | uA | ff_hot | 2.6898 | 4.843 | met on the schematic |
-| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 | 0.30758 | mV | ss_cold | 0.04676 | 0.30758 | met on the schematic |
+| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 |  | mV |  |  |  | not measured |
 | Comparator decision time at 10 uV overdrive, from the clock edge to FIRE | at most 4 | 2.9812 | ns | ss_cold | 1.1635 | 2.9812 | met on the schematic |
-| Smallest gap between P1 and P2 | at least 0.5 | 1.6029 | ns | ff_hot | 1.6029 | 3.4869 | met on the schematic |
-| Smallest gap between DMP and CMB | at least 0.5 | 1.5933 | ns | ff_hot | 1.5933 | 3.4561 | met on the schematic |
-| DMP low before P1 rises | at least 0.5 | 1.536 | ns | ff_hot | 1.536 | 3.3276 | met on the schematic |
-| OVER is set after a frame at 100 nA | at least 1 |  | flag |  |  |  | not measured |
-| OVER is clear after the first 10 nA frame that follows an overload | at most 0 |  | flag |  |  |  | not measured |
+| Smallest gap between P1 and P2 | at least 0.5 | 1.4175 | ns | ff_hot | 1.4175 | 3.0859 | met on the schematic |
+| Smallest gap between DMP and CMB | at least 0.5 | 1.1349 | ns | ff_hot | 1.1349 | 2.6182 | met on the schematic |
+| DMP low before P1 rises | at least 0.5 | 1.3534 | ns | ff_hot | 1.3534 | 2.9369 | met on the schematic |
+| OVER is set after a frame at 100 nA | at least 1 | 1 | flag | tt | 1 | 1 | met on the extracted core |
+| OVER is clear after the first 10 nA frame that follows an overload | at most 0 | 0 | flag | tt | 0 | 0 | met on the extracted core |
 
-The drawn core, `signoff run signoff/pc_core.toml` in the same run: verdict OPEN; DRC pass (pc_core: no violation), LVS pass (pc_core: 67 devices and 21 ports match), PEX pass (pc_core: 792.9 fF and 0 resistors of wiring in build/signoff/pc_core/netlists/pc_core.spice); area 10038 um2, 793 fF of extracted wiring capacitance. Its row simulates the extracted pc_core with the other cells of its bench as schematics.
+The drawn core, `signoff run signoff/pc_core.toml` in the same run: verdict PASS; DRC pass (pc_core: no violation), LVS pass (pc_core: 67 devices and 21 ports match), PEX pass (pc_core: 677.3 fF and 0 resistors of wiring in build/signoff/pc_core/netlists/pc_core.spice); area 9508 um2, 677 fF of extracted wiring capacitance. Its rows simulate the extracted pc_core alone, with its bias lines, switch phases and comparator load made in the bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator loop phase margin with the extracted pc_core, its feedback capacitor, the photodiode and the comparator load, every corner | at least 55 | 105.85 | deg | ss_cold | 105.85 | 116.22 | met on the schematic |
+| Integrator loop phase margin of the extracted pc_core with the photodiode on PDB, worse end of the VINT window | at least 55 | 101.19 | deg | ss_cold | 101.19 | 112.43 | met |
+| Charge per dump of the extracted cup, from the integration slopes with and without dumps; 3.18 fC to 4.41 fC keeps the fill at 31 nA inside 70% to 97% | at least 3.2, at most 4.4 | 4.2652 | fC | ss_cold | 3.4719 | 4.2652 | met |
 <!-- end of results -->
 
-The table above and doc/block_figures.md come from the run named at its head. The whole-circuit decks
-cap the time step at 0.1 ns (benches/common/simulator_options.spice): ngspice retries a rejected step
-from a diverged Newton iterate, which the kit's compiled MOS model turns into NaN, and the cap lowers the
-rate at which that ends a run without removing it (doc/design_notes.md). frame128 takes about an hour of
-one core at each corner against the 15 minute budget, and the overload bench still stops at tt. A
-sign-off run started while other simulations shared the cores (run ci3 on commit 7edf992) lost its packet
-runs to the 30 minute limit, so CI needs the machine to itself. The crossings of the ranges are in
-doc/crossings.md.
+The table above and doc/block_figures.md come from the run named at its head; doc/block_figures.md
+also lists each simulation's analysis time. In that run the packet bench at ss_cold voided itself
+(only 92 dumps in its charge-balance window, under its floor of 100, because the extracted cup's packet
+is largest there), so cup_common_mode has no figure. The bench now runs 400 periods instead of 300. The whole-circuit decks and the packet bench step onto a
+grid of points repeated every clock period (benches/common/step_control.spice), fine through each
+comparator decision and coarse where nothing switches. ngspice retries a rejected step from a diverged
+Newton iterate, which the kit's compiled MOS model turns into NaN, and the grid keeps every latch's
+regeneration inside steps short enough that Newton does not diverge (doc/design_notes.md). The
+crossings of the ranges are in doc/crossings.md.
 
 ## Drawn core
 
@@ -111,7 +113,7 @@ judges the core alone (DRC, LVS, the loop's phase margin and the packet per dump
 | VREF | analog in | Packet reference, 0.31 V from the bench, one value at every corner |
 | CLK | digital in | 10 MHz clock |
 | RST_N | digital in | Asynchronous reset of the frame counter, active low |
-| FRAME_SEL | digital in | 0 selects 128 clocks, 1 selects 1024 clocks, taken at the next frame |
+| FRAME_SEL | digital in | 0 selects 128 clocks, 1 selects 1024 clocks, taken at the start of each frame |
 | COUNT[9:0] | digital out | Count of the last complete frame, 0 to N - 1 |
 | DONE | digital out | High for one clock when COUNT is loaded |
 | OVER | digital out | The last frame fired on every counted decision (input above full scale) |
@@ -124,7 +126,10 @@ onto V_CM (CMB) while plate A rises from VSS to VREF (P2), so every counted deci
 packet. The frame counter samples DEC at the falling edge of CLK.
 
 A frame is N periods (N = 128 or 1024). In the first half of period 0 the OTA is closed in unity gain
-and C_f's output plate is held on VTH, so the integrator starts every frame near VTH. After a frame that
+and C_f's output plate is held on VTH, so the integrator starts every frame near VTH. Note that the
+input stack takes a little charge from C_f when the reset opens, so VINT starts about 25 mV under VTH
+at tt and about 240 mV under it at ff_hot. That charge is the same in every frame, so it acts as an
+offset of up to three packets, which the endpoint line removes. After a frame that
 set OVER, IN is also shorted to PDB for the first few nanoseconds of period 0, so that an overload never
 carries into the next frame. The short is not made in other frames, because every short moves the
 photodiode's voltage by the IN-to-PDB offset and so adds that offset times 5 pF to the next frame's
@@ -134,16 +139,13 @@ integrated over (N - 1.5) periods. COUNT, DONE and OVER change at the falling ed
 period of a frame.
 
 Start-up: ramp the supply and wait for the bias to settle (within 20 us of the end of a 10 us ramp at
-every corner, row bias_startup), then hold RST_N low for at least one clock period and release it. The
-first frame starts at the next clock period and its count is valid. The dark128 bench starts its frame
-this way, from the settled operating point.
-
-Known limit of this start (first-cut review C3, open): with only one or two clock periods of reset the
-integrator has not yet closed once, so IN steps by a few millivolts at the start of the first frame and
-PDB's slow return after it adds up to about 2 counts to that frame, in proportion to the PDB replica's
-offset (mismatch sample 1 counted 2 in the dark). Holding RST_N low for 5 us with the clock running
-removed it in that sample (runs/diagnosis-2026-12-23-c3, schematic). The benches still release RST_N
-after 120 ns.
+every corner, row bias_startup), then hold RST_N low for at least one clock period and release it with
+the clock running. The counter then holds the integrator in reset for 8 more clock periods, so that it
+closes in unity gain several times and IN and PDB settle before any charge is counted. The first frame
+begins at the rising clock edge after those 8 periods and takes its length from FRAME_SEL at that
+moment. Its count is valid, and DONE first rises 8 + N clock periods after RST_N. No DONE comes before
+the first whole frame. The whole-circuit benches start this way: RST_N is released at 120 ns, inside the
+second clock period, and the first frame begins at 0.9 us.
 
 ## Using it
 
@@ -154,7 +156,7 @@ everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the cells, builds the counter and runs the five typical 128-clock frames, printing the counts (about 50 minutes on one core) |
+| `make` | Netlists the cells, builds the counter, draws pc_core and runs the five typical 128-clock frames, printing the counts (about 20 minutes on one core) |
 | `make test` | Runs the Python tests, draws pc_core, then `signoff run` on every configuration in signoff/ |
 | `make layout` | Draws pc_core with Magic (layout/pc_core.tcl) into build/layout/pc_core.gds |
 | `make plots` | Redraws doc/pc_core_layout.png from that layout with KLayout |

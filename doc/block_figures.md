@@ -1,17 +1,18 @@
 # Block figures
 
-Every figure that the block benches printed in run `signoff-2026-12-23-ci4` (commit fee78de), read from the
-benches' ngspice logs by scripts/readme_results.py. Each comes from transistor-level schematics.
+Every figure that the block benches printed in run `signoff-2026-12-24-ci1` (commit 3d5ee31), read from the
+benches' ngspice logs by scripts/readme_results.py. packet and integrator_loop simulate the extracted
+pc_core; the other benches hold schematic cells only.
 
 ## packet
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| qpkt_fc | 3.98696 | 4.19202 | 3.36325 |
-| step_mv | 73.4508 | 70.6844 | 68.5505 |
-| residue_pct | 3.20918 | 3.02318 | 3.81832 |
-| vin_vcm_mv | 0.157946 | 0.307578 | 0.04676 |
-| dumps | 112 | 105 | 135 |
+| qpkt_fc | 4.05741 |  | 3.61614 |
+| step_mv | 69.649 |  | 68.8987 |
+| residue_pct | 4.05233 |  | 4.65878 |
+| vin_vcm_mv | 0.120744 |  | 0.0204902 |
+| dumps | 110 |  | 117 |
 
 ## comparator
 
@@ -33,25 +34,25 @@ benches' ngspice logs by scripts/readme_results.py. Each comes from transistor-l
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pm_deg | 106.39 | 100.34 | 112.168 |
-| dc_gain_db | 68.7066 | 66.8587 | 68.8607 |
-| abeta_db | 22.0666 | 22.8391 | 20.1505 |
-| crossover_mhz | 9.57885 | 9.63453 | 8.78164 |
-| gm1_ms | 0.49921 | 0.427076 | 0.574665 |
-| pm_lo_deg | 107.691 | 104.991 | 112.829 |
-| dc_gain_lo_db | 69.5732 | 68.7444 | 68.9318 |
-| abeta_lo_db | 22.0666 | 22.8391 | 20.1505 |
-| crossover_lo_mhz | 9.56382 | 9.3856 | 8.78164 |
-| gm1_lo_ms | 0.499389 | 0.42734 | 0.574751 |
+| pm_deg | 107.083 | 101.231 | 112.647 |
+| dc_gain_db | 68.7073 | 66.8585 | 68.8628 |
+| abeta_db | 21.0308 | 21.7826 | 19.2521 |
+| crossover_mhz | 7.72978 | 7.74968 | 6.93999 |
+| gm1_ms | 0.499211 | 0.427076 | 0.574669 |
+| pm_lo_deg | 108.546 | 105.814 | 113.597 |
+| dc_gain_lo_db | 69.5742 | 68.7443 | 68.933 |
+| abeta_lo_db | 21.0308 | 21.7826 | 19.2521 |
+| crossover_lo_mhz | 7.70048 | 7.58561 | 6.93999 |
+| gm1_lo_ms | 0.49939 | 0.427341 | 0.574755 |
 | vint_lo_v | 0.430108 | 0.375383 | 0.482874 |
-| pdb_in_lo_mv | 0.34 | 0.249 | 1.443 |
-| pm_hi_deg | 106.39 | 100.34 | 112.168 |
-| dc_gain_hi_db | 68.7066 | 66.8587 | 68.8607 |
-| abeta_hi_db | 23.4317 | 23.3413 | 22.009 |
-| crossover_hi_mhz | 9.57885 | 9.63453 | 8.52612 |
-| gm1_hi_ms | 0.49921 | 0.427076 | 0.574665 |
+| pdb_in_lo_mv | 0.339 | 0.249 | 1.442 |
+| pm_hi_deg | 107.083 | 101.231 | 112.647 |
+| dc_gain_hi_db | 68.7073 | 66.8585 | 68.8628 |
+| abeta_hi_db | 22.3592 | 22.3642 | 21.0173 |
+| crossover_hi_mhz | 7.72978 | 7.74968 | 6.80195 |
+| gm1_hi_ms | 0.499211 | 0.427076 | 0.574669 |
 | vint_hi_v | 0.670108 | 0.615383 | 0.722878 |
-| pdb_in_hi_mv | 0.42 | 0.342 | 1.526 |
+| pdb_in_hi_mv | 0.419 | 0.342 | 1.524 |
 
 ## bias_startup
 
@@ -73,19 +74,17 @@ benches' ngspice logs by scripts/readme_results.py. Each comes from transistor-l
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| above_vdd_mv | 99.6483 | 111.681 | 68.1776 |
-| below_vss_mv | 94.1823 | 111.31 | 77.2995 |
-| kit_ff_above_vdd_mv | 210.244 | 213.455 | 182.271 |
-| kit_ff_below_vss_mv | 227.315 | 226.571 | 223.202 |
-| gap_p1_p2_ns | 2.1936 | 3.4869 | 1.6029 |
-| gap_dmp_cmb_ns | 2.1762 | 3.4561 | 1.5933 |
-| gap_dmp_p1_ns | 2.097 | 3.3276 | 1.536 |
-| dec_setup_ns | 4.375 | 6.874 | 3.26 |
-| dec_clock_ns | 5.865 | 9.216 | 4.3528 |
-| gap_rug_rth_ns | 2.1963 | 3.4968 | 1.5995 |
-| gap_rth_fb_ns | 2.145 | 3.3992 | 1.562 |
-| pds_width_ns | 17.8498 | 28.1345 | 12.9787 |
-| phases_ua | 7.94569 | 7.16563 | 9.59543 |
+| above_vdd_mv | 103.448 | 115.154 | 79.3075 |
+| below_vss_mv | 67.5799 | 100.581 | 60.4081 |
+| gap_p1_p2_ns | 1.951 | 3.0859 | 1.4175 |
+| gap_dmp_cmb_ns | 1.5444 | 2.6182 | 1.1349 |
+| gap_dmp_p1_ns | 1.8586 | 2.9369 | 1.3534 |
+| dec_setup_ns | 2.4932 | 4.2483 | 1.8406 |
+| dec_clock_ns | 3.425 | 5.778 | 2.522 |
+| gap_rug_rth_ns | 1.9739 | 3.1243 | 1.4326 |
+| gap_rth_fb_ns | 1.9313 | 3.0319 | 1.4165 |
+| pds_width_ns | 18.808 | 26.8938 | 15.7856 |
+| phases_ua | 5.98463 | 5.29336 | 7.60172 |
 
 ## Run times
 
@@ -97,34 +96,34 @@ prints with rusage, with the runs sharing 8 cores. A run whose log has no such l
 | bias_startup | ff_hot | 0.0 |
 | bias_startup | ss_cold | 0.0 |
 | bias_startup | tt | 0.0 |
-| comparator | ff_hot | 1.6 |
+| comparator | ff_hot | 1.5 |
 | comparator | ss_cold | 1.5 |
-| comparator | tt | 1.3 |
-| dark128 | ff_hot | 12.0 |
-| dark128 | ss_cold | 11.0 |
-| dark128 | tt | 11.4 |
-| dark128 | tt_sample_1 | 11.2 |
-| dark128 | tt_sample_10 | 15.2 |
-| dark128 | tt_sample_2 | 11.1 |
-| dark128 | tt_sample_3 | 9.8 |
-| dark128 | tt_sample_4 | 9.9 |
-| dark128 | tt_sample_5 | 9.9 |
-| dark128 | tt_sample_6 | 10.2 |
-| dark128 | tt_sample_7 | 10.3 |
-| dark128 | tt_sample_8 | 15.2 |
-| dark128 | tt_sample_9 | 12.0 |
-| frame128 | ff_hot | 59.8 |
-| frame128 | ss_cold | 59.3 |
-| frame128 | tt | 58.4 |
-| integrator_loop | ff_hot | 0.2 |
+| comparator | tt | 1.6 |
+| dark128 | ff_hot | 4.7 |
+| dark128 | ss_cold | 4.6 |
+| dark128 | tt | 4.4 |
+| dark128 | tt_sample_1 | 4.6 |
+| dark128 | tt_sample_10 | 4.6 |
+| dark128 | tt_sample_2 | 4.7 |
+| dark128 | tt_sample_3 | 4.5 |
+| dark128 | tt_sample_4 | 4.7 |
+| dark128 | tt_sample_5 | 4.7 |
+| dark128 | tt_sample_6 | 4.8 |
+| dark128 | tt_sample_7 | 4.6 |
+| dark128 | tt_sample_8 | 4.6 |
+| dark128 | tt_sample_9 | 4.5 |
+| frame128 | ff_hot | 23.5 |
+| frame128 | ss_cold | 22.7 |
+| frame128 | tt | 23.1 |
+| integrator_loop | ff_hot | 0.3 |
 | integrator_loop | ss_cold | 0.2 |
 | integrator_loop | tt | 0.2 |
-| overload | ff_hot | 46.6 |
-| overload | ss_cold | 46.9 |
-| overload | tt | 44.2 |
-| packet | ff_hot | 17.2 |
-| packet | ss_cold | 19.2 |
-| packet | tt | 18.9 |
-| phases | ff_hot | 0.8 |
-| phases | ss_cold | 0.9 |
-| phases | tt | 0.8 |
+| overload | ff_hot | 19.0 |
+| overload | ss_cold | 19.1 |
+| overload | tt | 18.1 |
+| packet | ff_hot | 8.0 |
+| packet | ss_cold | not recorded |
+| packet | tt | 9.3 |
+| phases | ff_hot | 0.5 |
+| phases | ss_cold | 0.5 |
+| phases | tt | 0.5 |

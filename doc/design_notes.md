@@ -105,8 +105,11 @@ from schematic simulations at the corner named; the run is named where a documen
   nanoseconds, after period 0, so 5.1 pF times that return (about 5.7 fC in sample 1) is integrated and
   counted. Its size follows the replica offset, which is why the count followed PDB - IN. With RST_N
   held 5.02 us the same sample counted 0 (runs/diagnosis-2026-12-23-c3, copies of the sign-off deck at
-  tt, schematic). Fix to make: several microseconds of reset before the first frame, in the README's
-  start-up and in every whole-circuit deck.
+  tt, schematic). Fixed in the counter: after RST_N rises it holds FRST for 8 clocks, so the integrator
+  closes in unity gain eight times before the first frame begins. Sample 1 with 4, 8 and 16 settling
+  clocks (scratch copies of dark128 at tt, schematic) integrated 0.443, 0.4225 and 0.4214 packets in its
+  frame and counted 0 each time, so 4 clocks still add 0.02 packet and 8 under 0.001. The ten samples
+  with 8 clocks count 0 (`signoff sim ... dark128 --corner tt --samples 10`, schematic).
 
 ## The 'timestep too small' stop
 
@@ -168,13 +171,41 @@ cut's reltol with a 0.1 ns cap.
 The repair that would remove the cause lies in the tools (a retry from the last accepted solution, or
 voltage limiting in the compiled model), which the project does not change; it stays open in
 signoff/pending as a 'tool:' item. What the decks can do is keep every switching event inside steps
-short enough that Newton does not diverge. A cap of 0.1 ns on every whole-circuit deck and on packet,
-with the first cut's tolerances, stated once in benches/common/simulator_options.spice, completed
-frame128 at tt and at ff_hot on the previous netlist (3002 s and 3082 s; counts 4, 14, 27, 54 and 106
-at tt), where the 0.2 ns cap had stopped both at 23.1 us and 28.1 us. The cap only lowers the rate of
-the stop and does not remove its cause: each sign-off run shows whether a deck still stops. Its run
-time, about 50 minutes of one core for frame128, stays over the 15 minute budget of C5.
+short enough that Newton does not diverge.
 
+- A cap of 0.1 ns on every step lowered the rate of the stop without removing it: frame128 with its
+  photocurrent held at 8 nA from 10 ns still stopped at 4.00114 us at tt, and the cap spent about 80 % of
+  its points where nothing switches (frame128 took 58 to 60 minutes of one core).
+- The decks now include benches/common/step_control.spice: a dummy PWL source, repeated every clock
+  period, whose corners ngspice must step onto. After each corner ngspice starts at a tenth of the gap
+  to the next and at most doubles the step, so the steps stay under about half the corner spacing. The
+  corners are 80 ps to 200 ps apart through the comparator's slowest decision at each corner (at or under
+  about half its regeneration time constant), wider through the DEC capture and P2, and 1 ns apart
+  after the falling edge. Outside them the error control takes the step up to a 2 ns cap. ngspice 45 was
+  seen to step exactly onto the corners of the tenth repeated period.
+- With the grid, frame128 at tt, ss_cold and ff_hot, overload and dark128 at tt, and 128-clock frames
+  with steady inputs of 0.27, 8 and 31 nA at tt all ran to the end (runs/steady-2026-12-24, schematic).
+  One 16 nA frame gave the same count with the grid (56,294 points, 200 s) and with the 0.1 ns cap
+  (143,957 points, 525 s), with VINT at the frame end 4.3 mV apart, about 6 % of a packet's step.
+- Looser tolerances (vntol 1e-5, abstol 1e-11) and a 5 ns cap saved under 8 % of the iterations and
+  were left out.
+
+## Simulation cost
+
+- pc_phases held 146 of the converter's 324 MOSFETs, mostly the kit's standard cells. It now has 92: one
+  clock buffer drives CK and the phase logic, the DEC capture delay and each reset-switch delay is a
+  single stage timed by a MIM load with unequal pull-up and pull-down, the kit flip-flop (34 devices) is
+  an 18-transistor static transmission-gate flip-flop without reset, and P1, P2, DMP and CMB come from
+  three delayed copies of the capture clock. The counter's output bridge drives COUNT and DONE directly
+  (they feed no analog block), which removed 11 kit buffers. FRST and OVER keep their kit gates. The
+  converter has 226 MOSFETs.
+- After the falling edge four separate switching groups took about 44 % of a run at twice the Newton
+  iterations per point. P1 and CMB now return on the same edge.
+- The first 0.5 us of a run costs about ten clock periods' worth of iterations, so short probes
+  overstate the cost per period.
+- frame128 takes 17.9 to 18.7 minutes of one core at each corner (schematic, runs/steady-2026-12-24).
+- P2 now starts about 4 ns earlier, which moved the 16 nA count of frame128 at tt from 54 to 55 (the
+  same count with the grid and with the 0.1 ns cap).
 
 ## Layout (pc_core)
 
@@ -242,3 +273,23 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
   written out, three scratch runs). The charge is the same in every frame, so it is an offset of about
   three packets at ff_hot that the endpoint line removes; its effect on the first decisions of a frame
   is not measured. Not repaired: a repair changes the core's reset.
+
+## Frame counter and frame reading
+
+- The counter loaded FRAME_SEL only when a frame closed and reset the length to 128 clocks, so the
+  first frame after a reset was 128 clocks whatever FRAME_SEL said, and its count read as a 1024-clock
+  count 8 times too low. The length is now taken at the start of each frame, the first one after the
+  settling clocks included (tests/test_frame_counter.py, which fails on the old counter).
+- The rows dump_count_match and dark_dump_count_match counted rising edges of DMP, which comes from the
+  same DEC flip-flop that the counter counts, so they agreed by construction and passed with the dump
+  switch open. The frame reader now takes, over each DMP pulse, the change of the cup's plate voltage
+  difference over VREF, which is the charge through the dump switch in packets, and counts a pulse only
+  above half a packet.
+- Plate A starts to rise a gate delay before DMP does, so a reading taken at DMP's own edge gave 0.74 to
+  0.76 packet for a full packet. The plates are read 1 ns before DMP rises, which gives 0.96 to 0.98.
+- The reader's pulse total, a mean times a length, came out 1.4e-14 short of 107, so its loop skipped
+  the last pulse of a run. The total is rounded.
+- ngspice refuses to index a vector of one element ("indexing a scalar"), so the per-frame packet vector
+  has one spare element.
+- Icarus 13's $isunknown on a concatenation reported known values as unknown, so the reset test uses a
+  reduction XOR compared with 1'bx.
