@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COUNTER := build/rtl/pc_frame_counter.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout plots frames test pytest signoff clean
+.PHONY: all netlist rtl layout plots frames frame1024 test pytest signoff clean
 
 all: frames
 
@@ -40,6 +40,12 @@ $(COUNTER): rtl/pc_frame_counter.sv
 # Typical whole-circuit frames
 frames: netlist rtl layout
 	signoff sim signoff/photocounter.toml frame128 --corner tt
+
+# The 1024-clock transistor frames at typical, one run for each input (outside CI; about half an hour
+# of one core for each of the five runs)
+frame1024: netlist rtl layout
+	signoff sim benches/long/frame1024.toml frame1024 --corner tt --at iin=1,4,8,16,31 -j 5 --out build/frame1024
+	python3 scripts/frame1024.py build/frame1024
 
 test: pytest signoff
 

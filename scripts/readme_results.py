@@ -2,6 +2,7 @@
 """Copy the results of the last sign-off run into runs/, the README's results table and doc/block_figures.md."""
 
 import argparse
+import csv
 import json
 import re
 import shutil
@@ -17,7 +18,15 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 BLOCK_BENCHES = ["packet", "comparator", "integrator_loop", "bias_startup", "phases"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 END = "<!-- end of results -->"
+SHEET_BEGIN = "<!-- characteristics: written by scripts/readme_results.py -->"
+SHEET_END = "<!-- end of characteristics -->"
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.M)
+TRANSFER = re.compile(r"^(count|model_count_128|model_count_1024)_([0-9.]+)na = ([0-9.]+)\s*$")
+TRANSFER_BENCHES = {
+    "frame128": {"count": ("transistors", 128)},
+    "model_agreement": {"model_count_128": ("model", 128)},
+    "model_sweep": {"model_count_1024": ("model", 1024)},
+}
 
 
 def holds_cell(deck, cell):
@@ -34,12 +43,32 @@ def drawn_rows(config, cell):
     specs = list(settings.get("spec", []))
     if "include" in settings:
         specs += tomllib.loads(Path(settings["include"]).read_text()).get("spec", [])
-    decks = {bench["name"]: bench.get("deck") for bench in settings.get("bench", [])}
-    rows = set()
-    for spec in specs:
-        deck = decks.get(spec["figure"].split(".")[0])
-        if deck and holds_cell(deck, cell):
-            rows.add(spec["about"])
+    holders = set(holding_benches(settings, cell))
+    return {spec["about"] for spec in specs if spec["figure"].split(".")[0] in holders}
+
+
+def holding_benches(settings, cell):
+    """Names of the benches that simulate the cell: decks that instantiate it, commands that list it."""
+    names = []
+    for bench in settings.get("bench", []):
+        listed = bench.get("cell", [])
+        listed = [listed] if isinstance(listed, str) else listed
+        if (bench.get("deck") and holds_cell(bench["deck"], cell)) or cell in listed:
+            names.append(bench["name"])
+    return names
+
+
+def transfer_points(source):
+    """Every transfer point that the frame and model benches printed, as rows for transfer.csv."""
+    rows = []
+    for log in sorted((source / "spec").glob("*/*/run.log")):
+        bench, corner = log.parent.parent.name, log.parent.name
+        for line in log.read_text(errors="replace").splitlines():
+            match = TRANSFER.match(line.strip())
+            if match and bench in TRANSFER_BENCHES:
+                kind, clocks = TRANSFER_BENCHES[bench][match[1]]
+                rows.append({"source": kind, "corner": corner, "clocks": clocks,
+                             "input_na": match[2], "count": match[3]})
     return rows
 
 
@@ -77,6 +106,14 @@ def main():
     for path in (table, values):
         shutil.copy(path, record / path.name)
     shutil.copy(core_table, record / f"{args.core}_table.md")
+    points = transfer_points(source)
+    if not points:
+        print(f"readme_results: no transfer points under {source}", file=sys.stderr)
+        return 1
+    with open(record / "transfer.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["source", "corner", "clocks", "input_na", "count"])
+        writer.writeheader()
+        writer.writerows(points)
     commit = subprocess.run(["git", "rev-parse", "--short", args.commit], capture_output=True, text=True).stdout.strip()
     verdict = re.search(r'"verdict"\s*:\s*"([^"]+)"', report.read_text())
     print(f"readme_results: run {args.run}, commit {commit}, verdict {verdict[1] if verdict else 'unknown'}")
@@ -99,6 +136,9 @@ def main():
         check = checks.get(name, {})
         summary = "; ".join(f"{i['name']}: {i['text']}" for i in check.get("items", [])) or "no item"
         drawn.append(f"{name.upper()} {check.get('status', 'not run')} ({summary})")
+    settings = tomllib.loads((Path("signoff") / f"{args.config}.toml").read_text())
+    holders = holding_benches(settings, args.core)
+    others = [bench["name"] for bench in settings.get("bench", []) if bench["name"] not in holders]
     extracted = drawn_rows(Path("signoff") / f"{args.config}.toml", args.core)
     if not extracted:
         print(f"readme_results: no row's bench holds {args.core}", file=sys.stderr)
@@ -109,7 +149,8 @@ def main():
         f"kept in runs/{args.run}/. Every bench that holds {args.core} simulates its extraction, with the "
         f"other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, "
         f"kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). "
-        f"The comparator, phases and bias benches hold schematic cells only. "
+        f"Benches that simulate the extracted {args.core}: {', '.join(holders)}; the others "
+        f"({', '.join(others)}) hold schematic cells or no cell. "
         f"Verdict of that run: {verdict[1] if verdict else 'unknown'}.\n\n"
         f"{mark_extracted(table.read_text().strip(), extracted)}\n\n"
         f"The drawn core, `signoff run signoff/{args.core}.toml` in the same run: verdict "
@@ -123,13 +164,30 @@ def main():
     readme.write_text(head + body + rest.split(END, 1)[1])
     print("readme_results: README.md results table rewritten")
 
+    # rewrite the datasheet's characteristics
+    datasheet = Path("doc/datasheet.md")
+    text = datasheet.read_text()
+    if SHEET_BEGIN not in text or SHEET_END not in text:
+        print("readme_results: doc/datasheet.md has no characteristics markers", file=sys.stderr)
+        return 1
+    sheet = (
+        f"{SHEET_BEGIN}\n"
+        f"Run `{args.run}` (commit {commit}), verdict {verdict[1] if verdict else 'unknown'}.\n\n"
+        f"{mark_extracted(table.read_text().strip(), extracted)}\n"
+        f"{SHEET_END}"
+    )
+    head, rest = text.split(SHEET_BEGIN, 1)
+    datasheet.write_text(head + sheet + rest.split(SHEET_END, 1)[1])
+    print("readme_results: doc/datasheet.md characteristics rewritten")
+
     # write every figure of the block benches, corner by corner
     lines = [
         "# Block figures",
         "",
         f"Every figure that the block benches printed in run `{args.run}` (commit {commit}), read from the",
-        "benches' ngspice logs by scripts/readme_results.py. packet and integrator_loop simulate the extracted",
-        f"{args.core}; the other benches hold schematic cells only.",
+        "benches' ngspice logs by scripts/readme_results.py. "
+        + ", ".join(name for name in BLOCK_BENCHES if name in holders)
+        + f" simulate the extracted {args.core}; the other block benches hold schematic cells only.",
     ]
     for name in BLOCK_BENCHES:
         columns = {}

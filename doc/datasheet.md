@@ -1,0 +1,147 @@
+# hubphotocounter datasheet
+
+hubphotocounter converts the current of an InGaAs photodiode, 1 nA to 31 nA, into a count over a frame
+of 128 or 1024 clocks at 10 MHz. It is a first-order charge-balancing modulator on IHP SG13G2 sg13_lv
+devices for a 1.08 V to 1.32 V supply and 0 C to 70 C. You place it beside the photodiode, feed it a
+clock and a reference voltage, and read a 10-bit count with a one-clock DONE strobe at the end of each
+frame. The count is the photocharge of the frame over the packet charge of a switched capacitor, so
+it is set by a capacitor, the reference and the clock rather than by the amplifier.
+
+## Block diagram
+
+```
+               PDB (replica of IN's level)
+                |
+ photodiode  [ 5 pF || 500 Mohm || Iph ]                 VTH
+                |                                         |
+ IN  -----------+------- summing node ------+----[ C_f, reset to VTH - V_IN ]----+
+                |                           |                                    |
+                |                    [ cascoded CS OTA ] --- VINT ---------------+--> [ latched comparator + SR latch ] -- FIRE
+                |                                                                                                        |
+                +--<-- [ cup C_cup: plate A VSS/VREF, plate B V_CM/IN ] <-- P1 P2 DMP CMB <-- [ phases, DEC flip-flop ] <--+
+ VREF -----------^                                                                               |        ^
+ CLK ---------------------------------------------------------------------------------------------+        | FRST
+ RST_N, FRAME_SEL --> [ frame counter (RTL) ] <-- DEC                                                       |
+                       |  COUNT[9:0], DONE, OVER ------------------------------------------------------------+
+        [ beta-multiplier bias with start-up ] --> VBP, VCP, VCN, VTH
+```
+
+| Block | Cell | Form |
+|---|---|---|
+| Bias: beta multiplier with start-up, cascode bias lines, VTH | pc_bias | xschem schematic |
+| Integrator (cascoded common-source OTA, C_f of four cap_cmim units, reset T-switch) and the cup (one cap_cmim unit and its four switches), V_CM and PDB replicas | pc_core | xschem schematic, drawn in Magic (layout/pc_core.tcl) |
+| Latched comparator and NAND SR latch | pc_comparator | xschem schematic |
+| Non-overlapping phases, DEC flip-flop, dump and reset drivers | pc_phases | xschem schematic |
+| Frame counter with the 128/1024 select | pc_frame_counter | SystemVerilog |
+| Top level | photocounter | SPICE (spice/photocounter.spice) |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| IN | analog in | Photodiode cathode, the integrator's summing node |
+| PDB | analog out | Photodiode anode return, held at IN's level so that the 500 Mohm shunt sees about 0 V |
+| VREF | analog in | Packet reference, 0.31 V, one value at every corner |
+| CLK | digital in | 10 MHz clock, 50 % duty cycle |
+| RST_N | digital in | Asynchronous reset of the frame counter, active low |
+| FRAME_SEL | digital in | 0 selects 128 clocks, 1 selects 1024 clocks, taken at the start of each frame |
+| COUNT[9:0] | digital out | Count of the last complete frame, 0 to N - 1 |
+| DONE | digital out | High for one clock when COUNT is loaded |
+| OVER | digital out | The last frame fired on every counted decision (input above full scale) |
+
+Connect the photodiode's cathode to IN and its anode to PDB, and nothing else to either node. PDB is
+part of the integrator's loop, so a load on it changes the loop's phase margin. VREF must come from a
+source of 50 ohm or less, because every clock period charges the cup from it.
+
+## Operation
+
+Each clock period is 100 ns. The comparator compares VINT with VTH at the rising edge of CLK, and a
+flip-flop copies its answer into DEC about 5 ns later. While plate A of the cup rises from VSS to VREF
+(P2), DEC steers plate B onto the summing node (a dump) or onto V_CM (idle), so the reference sees the
+same load in every period and every counted decision is a delivered packet. The packet is
+Q_pkt = C_cup (VREF - (V_IN - V_CM)), about 3.8 fC at the typical corner. The photocurrent raises VINT,
+and each packet lowers it by Q_pkt/C_f, about 70 mV. The counter samples DEC at the falling edge of CLK.
+
+A frame is N periods (N = 128 or 1024). In the first half of period 0 the OTA is closed in unity gain and
+C_f's output plate is held on VTH, so VINT starts every frame near VTH. The decisions of periods 1 to
+N - 1 are counted, so the count runs from 0 to N - 1 and the photocharge is integrated over
+(N - 1.5) periods:
+
+    COUNT = floor(I_ph (N - 1.5) T / Q_pkt + offset)
+
+COUNT, DONE and OVER change at the falling edge of CLK in the last period of a frame. A change of
+FRAME_SEL takes effect at the next frame.
+
+### Start-up
+
+1. Ramp the supply. The bias settles within 20 us of the end of a 10 us ramp at every corner.
+2. Run the clock, hold RST_N low for at least one clock period, and release it.
+3. The counter holds the integrator in reset for 8 more clock periods, so that IN and PDB settle before
+   any charge is counted. The first frame begins at the next rising clock edge and takes its length
+   from FRAME_SEL at that moment.
+4. DONE first rises 8 + N clock periods after RST_N rises. That first count is valid. No DONE comes
+   before the first whole frame.
+
+### Input offset
+
+VINT does not start a frame exactly on VTH, because the input stack takes a little charge from C_f when
+the reset opens: about 25 mV under VTH at tt and up to 240 mV under it at ff_hot. This is the same in
+every frame and acts as an offset of up to three packets, which the endpoint line of the linearity rows
+removes and a one-point dark calibration removes in use.
+
+PDB sits 0.25 mV to 1.5 mV above IN over the corners (integrator_loop bench, pdb_in_lo_mv and
+pdb_in_hi_mv). Through the photodiode's 500 Mohm shunt this is an input offset current of 0.5 pA to
+3 pA flowing into IN, against the photocurrent, or 0.002 to 0.01 count in a 128-clock frame. Its sign is
+what keeps the dark count at 0.
+
+### Overload
+
+An input above full scale makes the comparator fire on every counted decision. The count then reads
+N - 1 and OVER is set. After a frame that set OVER, IN is shorted to PDB for the first nanoseconds of the
+next frame's period 0, so that the overload does not carry over. The first frame after two 100 nA frames
+reads within 1 count of its steady value at tt and ff_hot, and 2 counts above it at ss_cold (open item
+below).
+
+## Electrical characteristics
+
+The table is signoff's table of the run named at its head, with the rows whose bench simulates the
+drawn pc_core marked 'on the extracted core'. Rows of the model say so in their first word.
+
+<!-- characteristics: written by scripts/readme_results.py -->
+<!-- end of characteristics -->
+
+Full scale at 31 nA fills 73 % to 86 % of the counted decisions over the corners, so the loop keeps
+its margin against overload with the packet's spread over the capacitor corners. The count noise is an
+estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model
+adds shot noise, the cup's kT/C noise and the OTA's noise from .noise of the blocks.
+
+## Transfer curve
+
+![128-clock transfer curve and endpoint error](transfer_128.png)
+
+Counts of the five 128-clock frames at each corner, transistors with the extracted core and the model,
+and their error from the endpoint line (scripts/plots.py, from the run named in the title).
+
+![1024-clock model transfer curve and endpoint error](transfer_1024.png)
+
+The model's 1024-clock frame at 16 log-spaced inputs from 1 nA to 31 nA at each corner.
+
+## Layout
+
+![pc_core as drawn](pc_core_layout.png)
+
+pc_core is drawn in Magic by layout/pc_core.tcl. The capacitors are one row of equal cap_cmim units with
+dummies (D CF CF D CUP D CF CF D), so C_f and the cup share their centroid, and the V_CM and PDB replica
+units sit among the input device's units. The rest of the IP (bias, comparator, phases) is not drawn.
+
+## Power and area
+
+Supply power is given by the power row above (whole circuit on transistors at tt, with the frame counter
+as RTL, so the counter's own logic power is not included). The area of the drawn core is in the same
+table. The flow's area of the frame counter is printed by its flow bench (logic_flow).
+
+## Open items
+
+Everything not met or not built is listed, with its best figure and reason, in signoff/pending, which
+CI prints after every run. The README's results table names the same run as this datasheet.
