@@ -51,3 +51,12 @@ signoff: netlist rtl layout
 
 clean:
 	rm -rf build
+
+# Frame counter testbench and flow
+.PHONY: logic_bench logic_flow
+
+logic_bench:
+	python3 scripts/logic_bench.py
+
+logic_flow:
+	python3 flow/run_flow.py
