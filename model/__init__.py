@@ -1,0 +1,1 @@
+"""Charge-balancing loop model of the photocounter"""
