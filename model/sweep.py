@@ -42,7 +42,7 @@ def main():
     # Sweep the inputs with the noise off
     counts, inl = linearity(values)
     for current, count in zip(INPUTS_A, counts):
-        print(f"model: {current * 1e9:.3f} nA counts {count}", file=sys.stderr)
+        print(f"model_count_1024_{current * 1e12:.0f}pa = {count}")
     print(f"inl_counts = {inl:.4f}")
     print(f"count_31na = {counts[-1]}")
 

@@ -21,7 +21,7 @@ END = "<!-- end of results -->"
 SHEET_BEGIN = "<!-- characteristics: written by scripts/readme_results.py -->"
 SHEET_END = "<!-- end of characteristics -->"
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.M)
-TRANSFER = re.compile(r"^(count|model_count_128|model_count_1024)_([0-9.]+)na = ([0-9.]+)\s*$")
+TRANSFER = re.compile(r"^(count|model_count_128|model_count_1024)_([0-9.]+)(na|pa) = ([0-9.]+)\s*$")
 TRANSFER_BENCHES = {
     "frame128": {"count": ("transistors", 128)},
     "model_agreement": {"model_count_128": ("model", 128)},
@@ -65,10 +65,11 @@ def transfer_points(source):
         bench, corner = log.parent.parent.name, log.parent.name
         for line in log.read_text(errors="replace").splitlines():
             match = TRANSFER.match(line.strip())
-            if match and bench in TRANSFER_BENCHES:
+            if match and match[1] in TRANSFER_BENCHES.get(bench, {}):
                 kind, clocks = TRANSFER_BENCHES[bench][match[1]]
+                current_na = float(match[2]) * (1e-3 if match[3] == "pa" else 1.0)
                 rows.append({"source": kind, "corner": corner, "clocks": clocks,
-                             "input_na": match[2], "count": match[3]})
+                             "input_na": f"{current_na:g}", "count": match[4]})
     return rows
 
 
