@@ -293,3 +293,65 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
   has one spare element.
 - Icarus 13's $isunknown on a concatenation reported known values as unknown, so the reset test uses a
   reduction XOR compared with 1'bx.
+
+## Frame counter through the flow
+
+- The frame counter goes through the kit's stock OpenROAD flow (flow/run_flow.py, platform ihp-sg13g2,
+  10 MHz, CORNERS slow fast, a 5 % derate in the SDC). The first run stopped at the power grid
+  (PDN-0351), because a core margin of 4 um cannot hold the power ring, so the margin is 20 um.
+- Timing is read on the routed database, extracted with the kit's RC rules, with one corner loaded at a
+  time. The worst slack is the fast corner's hold slack, 0.12 ns, which is close to the flow's own hold
+  margin of 0.1 ns (`signoff sim signoff/photocounter.toml logic_flow`, about two minutes).
+- The inputs and outputs get 20 ns budgets (20 % of the period), because DEC arrives a few nanoseconds
+  after the rising edge and the outputs feed logic elsewhere on the chip. The budgets are against the
+  ideal clock edge; the tree latency, well under 1 ns, is not counted into them.
+
+## Loop model
+
+The loop model (model/loop.py) steps a frame one clock period at a time. The integrator starts each frame
+with the charge that the frame-start offset leaves on C_f. Photocurrent, switch leakage and the shunt
+current of PDB - IN are integrated from the middle of period 0 to each decision. The decisions at
+periods 1 to N - 1 are counted, so the photocharge is integrated over (N - 1.5) periods, and a count
+saturates at N - 1. The comparator sees VINT - VTH, which includes the share of earlier packets still
+settling (the residue), and trips at its rising or falling trip point, depending on the latch state. A
+decision that fires removes one packet, which grows by C_cup VINT/A, because the summing node sits
+VINT/A low. The unquantised count is the count plus the charge left on C_f after the last decision,
+over Q_pkt.
+
+With a random generator the model adds shot noise (qI per unit time) with the white input current noise
+from .noise, the cup's kT/C (2kT C_cup per dump), and the noise that the OTA and PDB move onto C_f,
+drawn at the frame start and at each decision. The count noise is the rms of the unquantised count over
+400 seeded frames at 16 nA, an estimate from .noise.
+
+Every parameter is simulated at the corner inside the model_sweep bench, with the extracted pc_core and
+the other cells as schematics.
+
+| Parameter | Deck (benches/model/) | How |
+|---|---|---|
+| Packet charge, residue | packet.sp | Charge balance and step pattern inside a frame of the whole converter |
+| Effective C_f | core_operating.sp | VINT per photocurrent at 100 kHz, loop closed |
+| OTA DC gain | core_operating.sp | gm/gout at VTH +- 60 mV, worse end kept |
+| Leakage out of IN, PDB - IN | core_operating.sp | Servo current less the shunt current, dark, mean of both ends |
+| Input current noise, sampled VINT noise | core_operating.sp | .noise from VINT to the photocurrent source, split into white current and the rest |
+| Comparator trip points | comparator_trip.sp | Bisection from each latch state |
+| Frame-start offset | frame_start.sp | VINT - VTH 5 ns before the first counted decision, dark, after 8 reset periods |
+
+What the model assumes rather than measures: the per-dump injection is inside the packet's charge
+balance and not added again; C_cup is taken as Q_pkt/VREF, for the gain term and kT/C only; the residue
+decays geometrically; the shunt is exactly 500 Mohm.
+
+Failures met while building the decks:
+- The operating point of core_operating.sp with abstol=1e-16 and reltol=1e-6 failed gmin and source
+  stepping, so only abstol=1e-13 is kept.
+- ngspice numbers plots across a whole run, so `setplot noise1` found no spectrum. The deck uses
+  `setplot previous` after the noise analysis.
+- signoff's header does not load the kit's compiled models into a command's own ngspice, so the sweep
+  writes its own .spiceinit (one thread, the kit's OSDI models) in its run folder and sets ROOT.
+- frame_start.sp with 2 reset periods read -72.3 mV at tt against -70.9 mV with the counter's 8.
+
+## 1024-clock frames
+
+`make frame1024` runs the five 1024-clock frames at tt as five runs of one frame each
+(benches/long/frame1024.toml, outside CI) and scripts/frame1024.py takes the endpoint line over them.
+The run of 2026-12-24 (runs/frame1024-2026-12-24, extracted core) counted 27, 108, 215, 429 and 831 at
+1, 4, 8, 16 and 31 nA, an INL of 0.60 count, in 40 to 44 minutes of one core for each frame.
