@@ -17,8 +17,9 @@ rreset reset rst_n 1k
 rframe_sel frame_sel vdd 1k
 
 * photodiode at half scale
-* The packet is taken inside the converter because the clock resistor and the wire loads between the
-* blocks change it by 4 % against a bench of the blocks alone.
+* Take the packet inside the converter, because a bench of the blocks alone reads it about 6 % high
+* (4.06 fC against 3.81 fC at tt). The clock resistor and the wire loads between the blocks account for
+* most of the difference.
 cphoto in pdb 5p
 rphoto in pdb 500meg
 vphoto in photo 0
