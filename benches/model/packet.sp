@@ -16,14 +16,16 @@ rreset reset rst_n 1k
 * 1024-clock frame, so that no frame reset falls inside the window
 rframe_sel frame_sel vdd 1k
 
-* photodiode at half scale
+* photodiode at 12 nA
+* Keep the fill well under one half, because near one half the loop alternates dump and idle and
+* no period ramps without a dump on either side of it.
 * Take the packet inside the converter, because a bench of the blocks alone reads it about 6 % high
 * (4.06 fC against 3.81 fC at tt). The clock resistor and the wire loads between the blocks account for
 * most of the difference.
 cphoto in pdb 5p
 rphoto in pdb 500meg
 vphoto in photo 0
-iphoto photo pdb pwl(0 0 10n 0 10.1n 15.5n)
+iphoto photo pdb pwl(0 0 10n 0 10.1n 12n)
 
 xdut vdd 0 in pdb vref clk rst_n frame_sel count9 count8 count7 count6 count5 count4 count3 count2
 + count1 count0 done over photocounter
@@ -137,7 +139,7 @@ while k < stop
   let dumps = dumps + dumped[k]
   let k = k + 1
 end
-if dumps < 30
+if dumps < 25
   echo "only $&dumps dumps in the window"
   quit 1
 end
