@@ -21,10 +21,10 @@ END = "<!-- end of results -->"
 SHEET_BEGIN = "<!-- characteristics: written by scripts/readme_results.py -->"
 SHEET_END = "<!-- end of characteristics -->"
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.M)
-TRANSFER = re.compile(r"^(count|model_count_128|model_count_1024)_([0-9.]+)(na|pa) = ([0-9.]+)\s*$")
+TRANSFER = re.compile(r"^(count|model_count_1024|model_count)_([0-9.]+)(na|pa) = ([0-9.]+)\s*$")
 TRANSFER_BENCHES = {
     "frame128": {"count": ("transistors", 128)},
-    "model_agreement": {"model_count_128": ("model", 128)},
+    "model_agreement": {"model_count": ("model", 128)},
     "model_sweep": {"model_count_1024": ("model", 1024)},
 }
 

@@ -77,13 +77,15 @@ The drawn core, `signoff run signoff/pc_core.toml` in the same run: verdict PASS
 <!-- end of results -->
 
 The table above and doc/block_figures.md come from the run named at its head; doc/block_figures.md
-also lists each simulation's analysis time. In that run the packet bench at ss_cold voided itself
-(only 92 dumps in its charge-balance window, under its floor of 100, because the extracted cup's packet
-is largest there), so cup_common_mode has no figure. The bench now runs 400 periods instead of 300. The whole-circuit decks and the packet bench step onto a
-grid of points repeated every clock period (benches/common/step_control.spice), fine through each
-comparator decision and coarse where nothing switches. ngspice retries a rejected step from a diverged
-Newton iterate, which the kit's compiled MOS model turns into NaN, and the grid keeps every latch's
-regeneration inside steps short enough that Newton does not diverge (doc/design_notes.md). The
+also lists each simulation's analysis time. The model rows come from the Python loop model, whose
+parameters the model_sweep and model_agreement benches simulate at each corner from the blocks (the
+extracted pc_core among them); model_agreement also runs the five 128-clock frames of the whole circuit
+at tt and compares the counts. The logic rows come from the frame counter's testbench in Icarus and from
+its OpenROAD flow. The 1024-clock transistor frames are run by `make frame1024` outside CI; their last
+run is in runs/frame1024-2026-12-24 (INL 0.60 count at tt, extracted core). The whole-circuit decks step
+onto a grid of points repeated every clock period (benches/common/step_control.spice), fine through each
+comparator decision and coarse where nothing switches, because ngspice retries a rejected step from a
+diverged Newton iterate, which the kit's compiled MOS model turns into NaN (doc/design_notes.md). The
 crossings of the ranges are in doc/crossings.md.
 
 ## Drawn core
@@ -149,8 +151,9 @@ second clock period, and the first frame begins at 0.9 us.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus Verilog bridge
-(ivlng), xschem, Icarus Verilog, Magic (which draws the core), Python 3 and the sign-off command `signoff`, which the project relies on
+The datasheet (doc/datasheet.md) is the user guide. You need the IHP SG13G2 PDK under `$PDK_ROOT`,
+ngspice 45 with XSPICE and its Icarus Verilog bridge (ivlng), xschem, Icarus Verilog, Magic (which draws
+the core), KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and the sign-off command `signoff`, which the project relies on
 for every check. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
@@ -160,6 +163,11 @@ everything that failed is listed in signoff/pending.
 | `make test` | Runs the Python tests, draws pc_core, then `signoff run` on every configuration in signoff/ |
 | `make layout` | Draws pc_core with Magic (layout/pc_core.tcl) into build/layout/pc_core.gds |
 | `make plots` | Redraws doc/pc_core_layout.png from that layout with KLayout |
+| `make logic_bench` | Runs the frame counter's self-checking testbench and reset test in Icarus (seconds); prints `failures` and `reset_unknowns` |
+| `make logic_flow` | Takes the frame counter through the stock OpenROAD flow in build/flow/ (about two minutes); prints `violations`, `slack_slow_ns` and `slack_fast_ns` |
+| `make frame1024` | Runs the five 1024-clock transistor frames at tt, one run each, and prints their INL (about 45 minutes on five cores; outside CI, recorded in runs/) |
+| `signoff sim signoff/photocounter.toml model_sweep --corner tt` | Measures the loop model's parameters from the blocks at one corner and prints the model's 1024-clock INL and count noise |
+| `scripts/plots.py --run NAME` | Redraws the datasheet's transfer plots from runs/NAME/transfer.csv |
 | `scripts/readme_results.py --run NAME` | Copies the last sign-off run into runs/NAME and into the table above |
 
 CI runs `.ci/run`, which installs the Python packages, builds everything from source, runs `make test`
@@ -172,12 +180,14 @@ and prints signoff/pending.
 | cells/ | xschem leaf cells: pc_bias, pc_core, pc_comparator, pc_phases |
 | spice/ | photocounter.spice, the hand-written top level |
 | layout/ | pc_core.tcl, the Magic script that draws the core |
-| rtl/ | pc_frame_counter.sv |
+| rtl/ | pc_frame_counter.sv, and its self-checking testbench in rtl/tb/ |
 | benches/ | ngspice testbenches, one per figure group |
 | photocounter/ | Python measurements (endpoint-line linearity, frame figures) |
+| model/ | The Python loop model, its parameter extraction and the count-noise measurement |
+| flow/ | OpenROAD flow script, configuration and constraints of the frame counter |
 | signoff/ | sign-off configurations (photocounter.toml for the converter, pc_core.toml for the drawn core), the locked specification rows and the pending list |
 | tests/ | pytest tests of the Python measurements; tests/faults/ holds the planted faults, patches that signoff applies to a copy |
-| doc/ | design review, design notes, block figures and the picture of the drawn core |
+| doc/ | datasheet, design review, design notes, block figures and the plots |
 | runs/ | records of sign-off runs named in the documents |
 
 The design follows the cup-and-bucket converter of C. E. Crowder, "A Low-Power, Laser-Based Delta-Sigma
