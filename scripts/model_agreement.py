@@ -26,7 +26,13 @@ def start_frames(directory, header, netlist):
     parameters.spice_init(directory)
     title, _, body = FRAME_DECK.read_text().partition("\n")
     deck = directory / "frame128.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}")
+
+    # Write the converter with the counter's path filled in
+    # ngspice lower-cases $ROOT inside an included file and then cannot find the counter's image.
+    converter = directory / "photocounter.spice"
+    converter.write_text((ROOT / "spice" / "photocounter.spice").read_text().replace("$ROOT", str(ROOT)))
+    body = body.replace("$ROOT/spice/photocounter.spice", str(converter)).replace("$ROOT", str(ROOT))
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     logfile = directory / "frame128.log"
     output = open(logfile, "w")
     process = subprocess.Popen(
