@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -14,10 +15,24 @@ FRAME_DECK = ROOT / "benches" / "frame128.sp"
 INPUTS_NA = (1, 4, 8, 16, 31)
 CLOCKS = 128
 COUNT_LINE = re.compile(r"^count_(\d+)na\s*=\s*(\S+)\s*$", re.MULTILINE)
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+DUMPS_LINE = re.compile(r"^dumps_(\d+)na\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def log(message):
     print(f"model_agreement: {message}", file=sys.stderr, flush=True)
+
+
+def inline(text):
+    """The deck text with every .include of a project file replaced by that file's text."""
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match:
+            lines.append(inline((ROOT / match.group(1)).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def start_frames(directory, header, netlist):
@@ -27,11 +42,11 @@ def start_frames(directory, header, netlist):
     title, _, body = FRAME_DECK.read_text().partition("\n")
     deck = directory / "frame128.sp"
 
-    # Write the converter with the counter's path filled in
-    # ngspice lower-cases $ROOT inside an included file and then cannot find the counter's image.
-    converter = directory / "photocounter.spice"
-    converter.write_text((ROOT / "spice" / "photocounter.spice").read_text().replace("$ROOT", str(ROOT)))
-    body = body.replace("$ROOT/spice/photocounter.spice", str(converter)).replace("$ROOT", str(ROOT))
+    # Inline the project's includes and give the counter's image a path of the run folder
+    # ngspice lower-cases the counter's $ROOT path inside an included file and then cannot find the image.
+    shutil.copy(ROOT / "build" / "rtl" / "pc_frame_counter.vvp", directory / "pc_frame_counter.vvp")
+    body = inline(body).replace("$ROOT/build/rtl/pc_frame_counter.vvp", "./pc_frame_counter.vvp")
+    body = body.replace("$ROOT", str(ROOT))
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     logfile = directory / "frame128.log"
     output = open(logfile, "w")
@@ -47,11 +62,16 @@ def start_frames(directory, header, netlist):
 
 def read_counts(logfile):
     """Return the count of every frame, or raise unless all five were printed as whole numbers."""
-    found = {int(current): value for current, value in COUNT_LINE.findall(logfile.read_text(errors="replace"))}
+    text = logfile.read_text(errors="replace")
+    found = {int(current): value for current, value in COUNT_LINE.findall(text)}
+    delivered = {int(current): value for current, value in DUMPS_LINE.findall(text)}
     counts = {}
     for current in INPUTS_NA:
-        if current not in found:
-            raise RuntimeError(f"the frame at {current} nA printed no count, see {logfile}")
+        if current not in found or current not in delivered:
+            raise RuntimeError(f"the frame at {current} nA printed no count or no packet total, see {logfile}")
+        # refuse a count that the delivered packets do not bear out, such as a counter that never loaded
+        if float(delivered[current]) != float(found[current]):
+            raise RuntimeError(f"the frame at {current} nA counted {found[current]} but delivered {delivered[current]} packets")
         value = float(found[current])
         if value != int(value) or value < 0:
             raise RuntimeError(f"the count at {current} nA is not a count: {found[current]}")

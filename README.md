@@ -129,9 +129,10 @@ packet. The frame counter samples DEC at the falling edge of CLK.
 
 A frame is N periods (N = 128 or 1024). In the first half of period 0 the OTA is closed in unity gain
 and C_f's output plate is held on VTH, so the integrator starts every frame near VTH. Note that the
-input stack takes a little charge from C_f when the reset opens, so VINT starts about 25 mV under VTH
-at tt and about 240 mV under it at ff_hot. That charge is the same in every frame, so it acts as an
-offset of up to three packets, which the endpoint line removes. After a frame that
+input stack takes a little charge from C_f when the reset opens, so VINT starts 71 mV under VTH at
+tt and 290 mV under it at ff_hot, 5 ns before the first counted decision (frame_start deck of the
+model_sweep bench). That charge is the same in every frame, so it acts as an offset of up to four
+packets, which the endpoint line removes. After a frame that
 set OVER, IN is also shorted to PDB for the first few nanoseconds of period 0, so that an overload never
 carries into the next frame. The short is not made in other frames, because every short moves the
 photodiode's voltage by the IN-to-PDB offset and so adds that offset times 5 pF to the next frame's

@@ -86,8 +86,9 @@ FRAME_SEL takes effect at the next frame.
 ### Input offset
 
 VINT does not start a frame exactly on VTH, because the input stack takes a little charge from C_f when
-the reset opens: about 25 mV under VTH at tt and up to 240 mV under it at ff_hot. This is the same in
-every frame and acts as an offset of up to three packets, which the endpoint line of the linearity rows
+the reset opens: 71 mV under VTH at tt, 39 mV at ss_cold and 290 mV at ff_hot, read 5 ns before the first counted
+decision in the dark (frame_start deck of the model_sweep bench). This is the same in every frame and
+acts as an offset of up to four packets, which the endpoint line of the linearity rows
 removes and a one-point dark calibration removes in use.
 
 PDB sits 0.25 mV to 1.5 mV above IN over the corners (integrator_loop bench, pdb_in_lo_mv and
