@@ -307,8 +307,54 @@ dc84658). Its findings are below in the same form.
      - Found while the core was redrawn: VINT does not start a frame at VTH. The unity-gain reset parks
        VINT at IN's level (0.21 V at ff_hot), and when FB closes the input stack opens up and takes
        charge from C_f, so VINT starts about 240 mV under VTH at ff_hot and 25 mV under it at tt.
+       The model's frame_start deck, which reads VINT - VTH 5 ns before the first counted decision
+       in the dark after the counter's 8 reset periods, gives 71 mV at tt, 39 mV at ss_cold and
+       290 mV at ff_hot (model_sweep, extracted core), about four packets at ff_hot.
      - erodes margin
      - None yet. The charge is the same in every frame, so it is an offset that the endpoint line
        removes; a repair changes the core's reset.
      - core_packet (scratch copies with inner nodes written out); frame128 inl_counts at ff_hot
      - Open, listed in signoff/pending.
+
+
+Loop model and logic
+--------------------
+
+Findings made while the loop model, the frame counter's benches and the 1024-clock frames were built,
+in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - The packet bench reads the packet 6 % high (4.06 fC at tt against the 3.81 fC that the frame
+       counts need, extracted core), because it leaves out the clock resistor and the wire loads
+       between the blocks. A model fed 4.06 fC counts 96 at 31 nA against the transistors' 102.
+     - erodes verification
+     - The model's packet deck takes the charge balance inside a 1024-clock frame of the whole
+       converter (benches/model/packet.sp). Which load moves the packet is not split yet.
+     - model_agreement (count_diff at tt)
+     - Fixed for the model. The packet bench itself still prints the bench figure.
+   * - M2
+     - model_agreement's first run read every transistor count as 0, because the counter's image was
+       not found, and printed a count difference of 102 rather than failing.
+     - erodes verification
+     - The bench inlines the frame deck's includes, runs the image from its own folder, and refuses a
+       count that the delivered packets of the same frame do not bear out.
+     - model_agreement
+     - Fixed (the run named in the README).
+   * - M3
+     - C8's residue (3.8 % to 4.7 % against 1 %) was not carried anywhere.
+     - erodes margin
+     - The model takes the measured residue from its packet deck at each corner.
+     - model_sweep inl_counts at every corner
+     - The budget is still missed, and listed in signoff/pending; the model's 1024-clock INL is 0.64
+       count at each corner with it.
+

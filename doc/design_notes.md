@@ -340,6 +340,20 @@ What the model assumes rather than measures: the per-dump injection is inside th
 balance and not added again; C_cup is taken as Q_pkt/VREF, for the gain term and kT/C only; the residue
 decays geometrically; the shunt is exactly 500 Mohm.
 
+The packet bench (benches/packet.sp) reads the packet 6 % high: 4.06 fC at tt against the 3.81 fC
+that the frame counts of frame128 need (extracted core). A copy of the bench with the converter's 100 ohm
+clock resistor and the estimated wire loads between the blocks read 3.88 fC, and the same charge balance
+taken inside a 1024-clock frame of the whole converter read 3.81 fC, with the integrator step smaller in
+the same proportion (17.2 mV per fC in every run), so the packet itself is smaller and is not mis-read.
+The fill (3.813 fC at 15.5 nA, 3.815 fC at 31 nA), the bench's dump flags and window, the charge at frame
+start and the shunt were ruled out by runs. Which of the loads moves the packet is not split yet; the
+dump switch's injection following the edge rate of its gate line is a guess, not a result. The model's
+packet deck (benches/model/packet.sp) therefore takes the charge balance inside the whole converter in
+1024-clock mode at 12 nA, over periods 20 to 150, about 5.5 minutes of one core. At 15.5 nA, near half
+fill, it had too few ramp periods to separate the residue under the smaller packet of the planted fault.
+With its packet the model counts 3, 13, 26, 53 and 102 at tt, the transistors' own counts; with 4.06 fC
+it would count 3, 12, 24, 49 and 96.
+
 Failures met while building the decks:
 - The operating point of core_operating.sp with abstol=1e-16 and reltol=1e-6 failed gmin and source
   stepping, so only abstol=1e-13 is kept.
@@ -348,6 +362,10 @@ Failures met while building the decks:
 - signoff's header does not load the kit's compiled models into a command's own ngspice, so the sweep
   writes its own .spiceinit (one thread, the kit's OSDI models) in its run folder and sets ROOT.
 - frame_start.sp with 2 reset periods read -72.3 mV at tt against -70.9 mV with the counter's 8.
+- model_agreement's first run read every transistor count as 0: ngspice lower-cased the counter's
+  $ROOT path inside the included top level and could not load its image. The bench now inlines the
+  frame deck's includes and runs the image from its own folder, and it refuses a count that the
+  delivered packets of the same frame do not bear out.
 
 ## 1024-clock frames
 
