@@ -61,7 +61,8 @@ def holding_benches(settings, cell):
 def transfer_points(source):
     """Every transfer point that the frame and model benches printed, as rows for transfer.csv."""
     rows = []
-    for log in sorted((source / "spec").glob("*/*/run.log")):
+    logs = sorted((source / "spec").glob("*/*/run.log")) + sorted((source / "spec").glob("*/*/command.log"))
+    for log in logs:
         bench, corner = log.parent.parent.name, log.parent.name
         for line in log.read_text(errors="replace").splitlines():
             match = TRANSFER.match(line.strip())

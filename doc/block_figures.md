@@ -1,18 +1,17 @@
 # Block figures
 
-Every figure that the block benches printed in run `signoff-2026-12-24-ci1` (commit 3d5ee31), read from the
-benches' ngspice logs by scripts/readme_results.py. packet and integrator_loop simulate the extracted
-pc_core; the other benches hold schematic cells only.
+Every figure that the block benches printed in run `signoff-2026-12-24-ci3` (commit 9c0ccbb), read from the
+benches' ngspice logs by scripts/readme_results.py. packet, integrator_loop simulate the extracted pc_core; the other block benches hold schematic cells only.
 
 ## packet
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| qpkt_fc | 4.05741 |  | 3.61614 |
-| step_mv | 69.649 |  | 68.8987 |
-| residue_pct | 4.05233 |  | 4.65878 |
-| vin_vcm_mv | 0.120744 |  | 0.0204902 |
-| dumps | 110 |  | 117 |
+| qpkt_fc | 4.06038 | 4.39741 | 3.6161 |
+| step_mv | 69.7033 | 69.2135 | 68.9066 |
+| residue_pct | 4.05441 | 3.9624 | 4.66235 |
+| vin_vcm_mv | 0.120752 | 0.270862 | 0.0205126 |
+| dumps | 150 | 135 | 162 |
 
 ## comparator
 
@@ -97,33 +96,33 @@ prints with rusage, with the runs sharing 8 cores. A run whose log has no such l
 | bias_startup | ss_cold | 0.0 |
 | bias_startup | tt | 0.0 |
 | comparator | ff_hot | 1.5 |
-| comparator | ss_cold | 1.5 |
-| comparator | tt | 1.6 |
-| dark128 | ff_hot | 4.7 |
-| dark128 | ss_cold | 4.6 |
-| dark128 | tt | 4.4 |
-| dark128 | tt_sample_1 | 4.6 |
-| dark128 | tt_sample_10 | 4.6 |
-| dark128 | tt_sample_2 | 4.7 |
-| dark128 | tt_sample_3 | 4.5 |
-| dark128 | tt_sample_4 | 4.7 |
-| dark128 | tt_sample_5 | 4.7 |
-| dark128 | tt_sample_6 | 4.8 |
-| dark128 | tt_sample_7 | 4.6 |
-| dark128 | tt_sample_8 | 4.6 |
-| dark128 | tt_sample_9 | 4.5 |
-| frame128 | ff_hot | 23.5 |
-| frame128 | ss_cold | 22.7 |
-| frame128 | tt | 23.1 |
+| comparator | ss_cold | 1.4 |
+| comparator | tt | 1.7 |
+| dark128 | ff_hot | 6.5 |
+| dark128 | ss_cold | 6.4 |
+| dark128 | tt | 6.3 |
+| dark128 | tt_sample_1 | 6.2 |
+| dark128 | tt_sample_10 | 5.1 |
+| dark128 | tt_sample_2 | 6.5 |
+| dark128 | tt_sample_3 | 6.3 |
+| dark128 | tt_sample_4 | 6.3 |
+| dark128 | tt_sample_5 | 6.2 |
+| dark128 | tt_sample_6 | 6.2 |
+| dark128 | tt_sample_7 | 6.1 |
+| dark128 | tt_sample_8 | 5.2 |
+| dark128 | tt_sample_9 | 5.4 |
+| frame128 | ff_hot | 28.0 |
+| frame128 | ss_cold | 27.8 |
+| frame128 | tt | 27.6 |
 | integrator_loop | ff_hot | 0.3 |
-| integrator_loop | ss_cold | 0.2 |
-| integrator_loop | tt | 0.2 |
-| overload | ff_hot | 19.0 |
-| overload | ss_cold | 19.1 |
-| overload | tt | 18.1 |
-| packet | ff_hot | 8.0 |
-| packet | ss_cold | not recorded |
-| packet | tt | 9.3 |
-| phases | ff_hot | 0.5 |
-| phases | ss_cold | 0.5 |
-| phases | tt | 0.5 |
+| integrator_loop | ss_cold | 0.3 |
+| integrator_loop | tt | 0.3 |
+| overload | ff_hot | 20.5 |
+| overload | ss_cold | 21.0 |
+| overload | tt | 20.1 |
+| packet | ff_hot | 12.0 |
+| packet | ss_cold | 11.1 |
+| packet | tt | 11.4 |
+| phases | ff_hot | 0.6 |
+| phases | ss_cold | 0.6 |
+| phases | tt | 0.6 |
