@@ -37,13 +37,11 @@ def holds_cell(deck, cell):
     return any(holds_cell(path, cell) for path in INCLUDE.findall(text) if Path(path).is_file())
 
 
-def drawn_rows(config, cell):
-    """The 'about' text of every row whose bench holds the drawn cell."""
-    settings = tomllib.loads(Path(config).read_text())
+def drawn_rows(settings, holders):
+    """The 'about' text of every row whose bench is one of the holders of the drawn cell."""
     specs = list(settings.get("spec", []))
     if "include" in settings:
         specs += tomllib.loads(Path(settings["include"]).read_text()).get("spec", [])
-    holders = set(holding_benches(settings, cell))
     return {spec["about"] for spec in specs if spec["figure"].split(".")[0] in holders}
 
 
@@ -141,7 +139,7 @@ def main():
     settings = tomllib.loads((Path("signoff") / f"{args.config}.toml").read_text())
     holders = holding_benches(settings, args.core)
     others = [bench["name"] for bench in settings.get("bench", []) if bench["name"] not in holders]
-    extracted = drawn_rows(Path("signoff") / f"{args.config}.toml", args.core)
+    extracted = drawn_rows(settings, set(holders))
     if not extracted:
         print(f"readme_results: no row's bench holds {args.core}", file=sys.stderr)
         return 1
