@@ -7,7 +7,7 @@ iphoto in pdb 0
 .tran 0.5n 13.7u 0 2n
 
 .control
-save v(supply) v(vref) v(in) v(pdb) v(xdut.vint) v(xdut.dmp) v(xdut.xcore.pa) v(xdut.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
+save v(supply) v(vref) v(in) v(pdb) v(xdut.xmodulator.vint) v(xdut.xmodulator.dmp) v(xdut.xmodulator.xcore.pa) v(xdut.xmodulator.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 run
 meas tran supply_v find v(supply) at=1u

@@ -9,7 +9,7 @@ iphoto in pdb pwl(0 0 10n 0 10.1n 1n 13.7u 1n 13.705u 4n 26.5u 4n 26.505u 8n 39.
 .tran 0.5n 64.9u 0 2n
 
 .control
-save v(supply) v(vref) v(in) v(xdut.vint) v(xdut.xcore.vcm) v(xdut.dmp) v(xdut.xcore.pa) v(xdut.xcore.pb) i(vsupply) v(over) v(count9) v(count8)
+save v(supply) v(vref) v(in) v(xdut.xmodulator.vint) v(xdut.xmodulator.xcore.vcm) v(xdut.xmodulator.dmp) v(xdut.xmodulator.xcore.pa) v(xdut.xmodulator.xcore.pb) i(vsupply) v(over) v(count9) v(count8)
 + v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 run
 meas tran supply_v find v(supply) at=1u
@@ -22,7 +22,7 @@ let distinct_inputs = 1
 
 * input offset against the cup's common-mode line, over the 8 nA frame
 meas tran in_mean avg v(in) from=26.6u to=39.3u
-meas tran vcm_mean avg v(xdut.xcore.vcm) from=26.6u to=39.3u
+meas tran vcm_mean avg v(xdut.xmodulator.xcore.vcm) from=26.6u to=39.3u
 let vin_vcm_mv = 1000*(in_mean - vcm_mean)
 echo "vin_vcm_mv = $&vin_vcm_mv"
 

@@ -8,7 +8,7 @@ iphoto in pdb pwl(0 0 10n 0 10.1n 100n 26.5u 100n 26.505u 10n)
 .tran 0.5n 52.15u 0 2n
 
 .control
-save v(supply) v(vref) v(xdut.vint) v(xdut.dmp) v(xdut.xcore.pa) v(xdut.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
+save v(supply) v(vref) v(xdut.xmodulator.vint) v(xdut.xmodulator.dmp) v(xdut.xmodulator.xcore.pa) v(xdut.xmodulator.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 run
 meas tran supply_v find v(supply) at=1u

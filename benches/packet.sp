@@ -153,8 +153,10 @@ let shunt_voltage = v(in) - v(pdb)
 let offset_voltage = v(in) - v(xcore.vcm)
 meas tran photo_charge integ i(vphoto) from=$&from to=$&to
 meas tran shunt_volt_time integ shunt_voltage from=$&from to=$&to
+meas tran diode_start find shunt_voltage at=$&from
+meas tran diode_stop find shunt_voltage at=$&to
 meas tran offset_mean avg offset_voltage from=$&from to=$&to
-foreach m photo_charge shunt_volt_time offset_mean
+foreach m photo_charge shunt_volt_time diode_start diode_stop offset_mean
   let found = 0
   if length($m) > 0
     let found = 1
@@ -167,7 +169,8 @@ end
 
 * packet from the charge balance, C_f from its drawn size
 let feedback_cap = 48.2e-15
-let charge_in = photo_charge + shunt_volt_time/500e6
+* The junction capacitance takes charge from IN wherever the diode voltage differs at the two ends
+let charge_in = photo_charge + shunt_volt_time/500e6 + 5e-12*(diode_stop - diode_start)
 let qpkt_fc = 1e15*(charge_in - feedback_cap*(level[stop] - level[start]))/dumps
 let vin_vcm_mv = 1000*offset_mean
 

@@ -335,13 +335,14 @@ in the same form.
      - Status
    * - M1
      - The packet bench reads the packet 6 % high (4.06 fC at tt against the 3.81 fC that the frame
-       counts need, extracted core), because it leaves out the clock resistor and the wire loads
-       between the blocks. A model fed 4.06 fC counts 96 at 31 nA against the transistors' 102.
+       counts need, extracted core). A model fed 4.06 fC counts 96 at 31 nA against the transistors' 102.
      - erodes verification
-     - The model's packet deck takes the charge balance inside a 1024-clock frame of the whole
-       converter (benches/model/packet.sp). Which load moves the packet is not split yet.
-     - model_agreement (count_diff at tt)
-     - Fixed for the model. The packet bench itself still prints the bench figure.
+     - The cause is the truncation tolerance, which XSPICE holds at 1 in the whole-converter decks and
+       ngspice left at 7 in the block decks. At 1 the packet bench reads 3.82 fC and the converter's
+       modulator netlist 3.81 fC. Every transient bench now runs at trtol = 1, and the model's packet
+       deck takes the charge balance in the converter's modulator netlist (benches/model/packet.sp).
+     - model_agreement (count_diff at tt), packet bench
+     - Fixed (the run named in the README).
    * - M2
      - model_agreement's first run read every transistor count as 0, because the counter's image was
        not found, and printed a count difference of 102 rather than failing.
@@ -357,4 +358,13 @@ in the same form.
      - model_sweep inl_counts at every corner
      - The budget is still missed, and listed in signoff/pending; the model's 1024-clock INL is 0.64
        count at each corner with it.
-
+   * - M4
+     - The model's packet deck ran the whole converter with its counter's image not found (ngspice
+       lower-cased its path), so FRST and OVER sat at the bridge's undefined level. In the project's CI
+       the model_sweep command did not end within 60 minutes at two corners, and the row went
+       unmeasured.
+     - breaks function (sign-off)
+     - The deck holds the converter's modulator netlist alone, with FRST and OVER driven by sources,
+       and loads no co-simulation.
+     - model_sweep at every corner
+     - Fixed (the run named in the README).

@@ -1,7 +1,7 @@
 * Photocurrent-to-count converter
 
-.subckt photocounter VDD VSS IN PDB VREF CLK RST_N FRAME_SEL COUNT9 COUNT8 COUNT7 COUNT6 COUNT5
-+ COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE OVER
+* Analog part of the converter, with the kit gates that take FRST and OVER from the counter
+.subckt pc_modulator VDD VSS IN PDB VREF CLK FRST_IN OVER_IN DEC OVER
 
 * analog blocks
 xbias VDD VSS VBP VCP VCN VTH pc_bias
@@ -36,6 +36,18 @@ xw_fbb FBB VSS cparasitic C=4f
 xw_pds PDS VSS cparasitic C=4f
 xw_pds_pulse PDS_PULSE VSS cparasitic C=2f
 
+* counter outputs that drive analog blocks
+xbuf_over OVER OVER_IN VDD VSS sg13g2_buf_1
+xbuf_frst FRST FRST_IN VDD VSS sg13g2_buf_1
+
+.ends pc_modulator
+
+.subckt photocounter VDD VSS IN PDB VREF CLK RST_N FRAME_SEL COUNT9 COUNT8 COUNT7 COUNT6 COUNT5
++ COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE OVER
+
+* modulator
+xmodulator VDD VSS IN PDB VREF CLK frst_a over_a DEC OVER pc_modulator
+
 * frame counter inputs
 abridge_in [CLK RST_N FRAME_SEL DEC] [clk_d rst_n_d frame_sel_d dec_d] pc_logic_in
 * One threshold, no band: a level between two thresholds reads X, and Verilog takes 1-X-0 as two falling edges.
@@ -54,7 +66,4 @@ abridge_out [count9_d count8_d count7_d count6_d count5_d count4_d count3_d coun
 + [COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE over_a frst_a]
 + pc_logic_out
 .model pc_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
-xbuf_over OVER over_a VDD VSS sg13g2_buf_1
-xbuf_frst FRST frst_a VDD VSS sg13g2_buf_1
-
 .ends photocounter

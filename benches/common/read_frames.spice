@@ -13,8 +13,8 @@ let frame_length = 12.8u
 * that stays open, an open cup or a missing reference is not counted. Plate A starts to rise a gate
 * delay before DMP does, while plate B floats, so the plates are read 1 ns before DMP rises.
 let half_supply = 0.5*supply_v
-let plates = v(xdut.xcore.pa) - v(xdut.xcore.pb)
-let dump = v(xdut.dmp) gt half_supply
+let plates = v(xdut.xmodulator.xcore.pa) - v(xdut.xmodulator.xcore.pb)
+let dump = v(xdut.xmodulator.dmp) gt half_supply
 let points = length(time)
 * Round the number of pulses, as the mean times the length can fall just short of a whole number.
 let pulses = floor(mean((dump[1,points-1] - dump[0,points-2]) gt 0.5)*(points-1) + 0.5)
@@ -25,8 +25,8 @@ let pulse_uncounted_largest = 0
 let packets_all = 0
 let pulse = 1
 while pulse <= pulses
-  meas tran pulse_start when v(xdut.dmp)=$&half_supply rise=$&pulse
-  meas tran pulse_end when v(xdut.dmp)=$&half_supply fall=1 td=$&pulse_start
+  meas tran pulse_start when v(xdut.xmodulator.dmp)=$&half_supply rise=$&pulse
+  meas tran pulse_end when v(xdut.xmodulator.dmp)=$&half_supply fall=1 td=$&pulse_start
   let before = pulse_start - 1n
   meas tran plates_start find plates at=$&before
   meas tran plates_end find plates at=$&pulse_end
@@ -68,7 +68,7 @@ while frame < frames
     let bit = bit - 1
   end
   meas tran over_level find v(over) at=$&loaded
-  meas tran vint_end find v(xdut.vint) at=$&loaded
+  meas tran vint_end find v(xdut.xmodulator.vint) at=$&loaded
   let dumps = frame_packets[frame]
   let vint_end_mv = 1000*vint_end
   let overload = over_level gt half_supply

@@ -9,5 +9,11 @@
 * a rejected step from the last Newton iterate, and the kit's compiled MOS model (PSP through OSDI) has
 * no voltage limiting, so one Newton attempt that diverges to NaN ends the run with 'timestep too small'
 * (first-cut review C1; the design notes give the mechanism).
-.options method=gear reltol=1e-3
+*
+* Truncation tolerance: XSPICE sets trtol to 1 in every deck that holds a code model, which the whole-
+* converter benches do through the counter's bridges. The decks without one are held to the same value,
+* because at ngspice's default of 7 the charge balance of the packet bench reads 4.06 fC at tt against
+* 3.82 fC at 1, and the frame counts need 3.81 fC. The grid's breakpoints set most of the steps, so the
+* tighter tolerance costs little time.
+.options method=gear reltol=1e-3 trtol=1
 .include $ROOT/benches/common/step_control.spice

@@ -11,7 +11,7 @@ vframe_high frame_sel 0 {vdd}
 .tran 0.5n 103.4u 0 2n
 
 .control
-save v(supply) v(xdut.vint) v(over) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4)
+save v(supply) v(xdut.xmodulator.vint) v(over) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4)
 + v(count3) v(count2) v(count1) v(count0)
 run
 
@@ -37,7 +37,7 @@ while bit >= 0
   let bit = bit - 1
 end
 meas tran over_level find v(over) at=$&loaded
-meas tran vint_end find v(xdut.vint) at=$&loaded
+meas tran vint_end find v(xdut.xmodulator.vint) at=$&loaded
 let vint_end_mv = 1000*vint_end
 let overload = over_level gt half_supply
 echo "count_1024 = $&code"

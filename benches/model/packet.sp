@@ -1,37 +1,36 @@
-Packet charge and residue inside a converter frame
+Packet charge and residue inside the converter's modulator
 
 .include $ROOT/benches/common/simulator_options.spice
 .param vref=0.31
 
-* supply, clock, reference and reset as in the whole-circuit benches
+* supply, clock and reference as in the whole-circuit benches
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 vclock clock 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 rclock clock clk 100
 vreference reference 0 {vref}
 rreference reference vref 50
-vreset reset 0 pwl(0 0 120n 0 120.5n {vdd})
-rreset reset rst_n 1k
 
-* 1024-clock frame, so that no frame reset falls inside the window
-rframe_sel frame_sel vdd 1k
+* frame reset for the first period, released at a falling edge with the counter's output edge
+* No frame ends inside the window and no overload is flagged, so these two lines stay put after it.
+vframe frst_in 0 pwl(0 {vdd} 150.35n {vdd} 150.5n 0)
+vover over_in 0 0
 
 * photodiode at 12 nA
 * Keep the fill well under one half, because near one half the loop alternates dump and idle and
 * no period ramps without a dump on either side of it.
-* Take the packet inside the converter, because a bench of the blocks alone reads it about 6 % high
-* (4.06 fC against 3.81 fC at tt). The clock resistor and the wire loads between the blocks account for
-* most of the difference.
+* Take the packet inside the converter's own modulator netlist, so that the clock resistor and the wire
+* loads between the blocks are the converter's. The counter is left out, because none of its outputs
+* changes inside the window, and the deck read the same packet with it (3.81 fC at tt).
 cphoto in pdb 5p
 rphoto in pdb 500meg
 vphoto in photo 0
 iphoto photo pdb pwl(0 0 10n 0 10.1n 12n)
 
-xdut vdd 0 in pdb vref clk rst_n frame_sel count9 count8 count7 count6 count5 count4 count3 count2
-+ count1 count0 done over photocounter
+xdut vdd 0 in pdb vref clk frst_in over_in dec over pc_modulator
 .include $ROOT/spice/photocounter.spice
 
-.tran 0.5n 15.1u 0 2n
+.tran 0.5n 13.1u 0 2n
 
 .control
 save v(vdd) v(xdut.vint) v(xdut.dmp) v(in) v(pdb) v(xdut.xcore.vcm) i(vphoto)
@@ -39,19 +38,19 @@ run
 
 * stop unless the run reached its end
 let finished = 0
-meas tran supply find v(vdd) at=15.05u
+meas tran supply find v(vdd) at=13.05u
 if length(supply) > 0
   let finished = 1
 end
 if finished < 1
-  echo "transient did not reach 15.05 us"
+  echo "transient did not reach 13.05 us"
   quit 1
 end
 
 * sample VINT just before each decision and flag each dump
 let period = 100n
-let first = 20
-let count = 130
+let first = 10
+let count = 120
 let level = vector(count)
 let dumped = vector(count)
 let k = 0
@@ -149,8 +148,10 @@ let shunt_voltage = v(in) - v(pdb)
 let offset_voltage = v(in) - v(xdut.xcore.vcm)
 meas tran photo_charge integ i(vphoto) from=$&from to=$&to
 meas tran shunt_volt_time integ shunt_voltage from=$&from to=$&to
+meas tran diode_start find shunt_voltage at=$&from
+meas tran diode_stop find shunt_voltage at=$&to
 meas tran offset_mean avg offset_voltage from=$&from to=$&to
-foreach m photo_charge shunt_volt_time offset_mean
+foreach m photo_charge shunt_volt_time diode_start diode_stop offset_mean
   let found = 0
   if length($m) > 0
     let found = 1
@@ -163,7 +164,8 @@ end
 
 * packet from the charge balance, C_f from its drawn size
 let feedback_cap = 48.2e-15
-let charge_in = photo_charge + shunt_volt_time/500e6
+* The junction capacitance takes charge from IN wherever the diode voltage differs at the two ends
+let charge_in = photo_charge + shunt_volt_time/500e6 + 5e-12*(diode_stop - diode_start)
 let qpkt_fc = 1e15*(charge_in - feedback_cap*(level[stop] - level[start]))/dumps
 let vin_vcm_mv = 1000*offset_mean
 
@@ -172,6 +174,8 @@ echo "step_mv = $&step_mv"
 echo "residue_pct = $&residue_pct"
 echo "vin_vcm_mv = $&vin_vcm_mv"
 echo "dumps = $&dumps"
+let diode_drift_uv = 1e6*(diode_stop - diode_start)
+echo "diode_drift_uv = $&diode_drift_uv"
 
 * report the analysis time for the run record
 rusage time

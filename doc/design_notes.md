@@ -340,16 +340,16 @@ What the model assumes rather than measures: the per-dump injection is inside th
 balance and not added again; C_cup is taken as Q_pkt/VREF, for the gain term and kT/C only; the residue
 decays geometrically; the shunt is exactly 500 Mohm.
 
-The packet bench (benches/packet.sp) reads the packet 6 % high: 4.06 fC at tt against the 3.81 fC
-that the frame counts of frame128 need (extracted core). A copy of the bench with the converter's 100 ohm
-clock resistor and the estimated wire loads between the blocks read 3.88 fC, and the same charge balance
-taken inside a 1024-clock frame of the whole converter read 3.81 fC, with the integrator step smaller in
-the same proportion (17.2 mV per fC in every run), so the packet itself is smaller and is not mis-read.
-The fill (3.813 fC at 15.5 nA, 3.815 fC at 31 nA), the bench's dump flags and window, the charge at frame
-start and the shunt were ruled out by runs. Which of the loads moves the packet is not split yet; the
-dump switch's injection following the edge rate of its gate line is a guess, not a result. The model's
-packet deck (benches/model/packet.sp) therefore takes the charge balance inside the whole converter in
-1024-clock mode at 12 nA, over periods 20 to 150, about 5.5 minutes of one core. At 15.5 nA, near half
+The packet bench (benches/packet.sp) read the packet 6 % high: 4.06 fC at tt against the 3.81 fC
+that the frame counts of frame128 need (extracted core). The cause is the integration tolerance. XSPICE
+sets trtol to 1 in every deck that holds a code model, so the whole-converter benches ran at 1 and the
+block benches at ngspice's default of 7. At trtol = 1 the packet bench reads 3.82 fC and the converter's
+own modulator netlist (pc_modulator in spice/photocounter.spice) in one deck reads 3.81 fC, against
+4.06 fC and 3.90 fC at 7; the converter with its counter reads 3.81 fC. Every transient bench now runs
+at trtol = 1 (benches/common/simulator_options.spice), which cost no measurable time, because the grid's
+breakpoints set most of the steps. The model's packet deck
+(benches/model/packet.sp) takes the charge balance in pc_modulator with FRST and OVER held low after one
+reset period, at 12 nA over periods 10 to 130, about 3.5 minutes of one core. At 15.5 nA, near half
 fill, it had too few ramp periods to separate the residue under the smaller packet of the planted fault.
 With its packet the model counts 3, 13, 26, 53 and 102 at tt, the transistors' own counts; with 4.06 fC
 it would count 3, 12, 24, 49 and 96.
@@ -362,6 +362,12 @@ Failures met while building the decks:
 - signoff's header does not load the kit's compiled models into a command's own ngspice, so the sweep
   writes its own .spiceinit (one thread, the kit's OSDI models) in its run folder and sets ROOT.
 - frame_start.sp with 2 reset periods read -72.3 mV at tt against -70.9 mV with the counter's 8.
+- The model's packet deck first ran the whole converter with its counter
+  never loaded: ngspice lower-cased the counter's $ROOT path in the included top level ("Unable to
+  open input file"), so FRST and OVER sat at the output bridge's undefined level. The packet read the
+  same as with the counter loaded (3.813 fC at tt), but in the project's CI that command did not end
+  within 60 minutes at two corners, where it takes 6 minutes alone here. The deck now holds only the
+  modulator and drives FRST and OVER from sources, so it loads no co-simulation at all.
 - model_agreement's first run read every transistor count as 0: ngspice lower-cased the counter's
   $ROOT path inside the included top level and could not load its image. The bench now inlines the
   frame deck's includes and runs the image from its own folder, and it refuses a count that the
