@@ -130,29 +130,33 @@ def spice_init(directory):
     (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def start_deck(text, deck, header, netlist):
+    """Write a deck with the corner's header and cells in front of its body, start ngspice on it in the
+    deck's folder, and return the process, its open log and the log's path."""
+    title, _, body = text.partition("\n")
+    deck = Path(deck)
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}")
+    logfile = deck.with_suffix(".log")
+    output = open(logfile, "w")
+    process = subprocess.Popen(
+        ["ngspice", "-b", deck.name],
+        cwd=deck.parent,
+        stdout=output,
+        stderr=subprocess.STDOUT,
+        env={**os.environ, "ROOT": str(ROOT)},
+    )
+    return process, output, logfile
+
+
 def run_deck(source, directory, header, netlist, names):
     """Simulate one deck with the corner's header and cells; return its figures."""
-    text = Path(source).read_text()
-    title, _, body = text.partition("\n")
-    body = body.replace("$ROOT", str(ROOT))
-    deck = directory / Path(source).name
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-
-    # Run it
     log(f"model: simulating {Path(source).name}")
-    logfile = deck.with_suffix(".log")
-    with open(logfile, "w") as output:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=directory,
-            stdout=output,
-            stderr=subprocess.STDOUT,
-            env={**os.environ, "ROOT": str(ROOT)},
-        )
-    text = logfile.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ParameterError(f"{deck.name} failed with exit code {result.returncode}, see {logfile}")
-    return read_figures(text, names)
+    process, output, logfile = start_deck(Path(source).read_text(), directory / Path(source).name, header, netlist)
+    result = process.wait()
+    output.close()
+    if result != 0:
+        raise ParameterError(f"{Path(source).name} failed with exit code {result}, see {logfile}")
+    return read_figures(logfile.read_text(errors="replace"), names)
 
 
 def packet_deck():

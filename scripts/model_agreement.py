@@ -3,7 +3,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -39,25 +38,12 @@ def start_frames(directory, header, netlist):
     """Start the whole-circuit frames in their own folder and return the process and its log."""
     directory.mkdir(parents=True, exist_ok=True)
     parameters.spice_init(directory)
-    title, _, body = FRAME_DECK.read_text().partition("\n")
-    deck = directory / "frame128.sp"
 
     # Inline the project's includes and give the counter's image a path of the run folder
     # ngspice lower-cases the counter's $ROOT path inside an included file and then cannot find the image.
     shutil.copy(ROOT / "build" / "rtl" / "pc_frame_counter.vvp", directory / "pc_frame_counter.vvp")
-    body = inline(body).replace("$ROOT/build/rtl/pc_frame_counter.vvp", "./pc_frame_counter.vvp")
-    body = body.replace("$ROOT", str(ROOT))
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    logfile = directory / "frame128.log"
-    output = open(logfile, "w")
-    process = subprocess.Popen(
-        ["ngspice", "-b", deck.name],
-        cwd=directory,
-        stdout=output,
-        stderr=subprocess.STDOUT,
-        env={**os.environ, "ROOT": str(ROOT)},
-    )
-    return process, output, logfile
+    text = inline(FRAME_DECK.read_text()).replace("$ROOT/build/rtl/pc_frame_counter.vvp", "./pc_frame_counter.vvp")
+    return parameters.start_deck(text, directory / "frame128.sp", header, netlist)
 
 
 def read_counts(logfile):

@@ -14,6 +14,6 @@
 * converter benches do through the counter's bridges. The decks without one are held to the same value,
 * because at ngspice's default of 7 the charge balance of the packet bench reads 4.06 fC at tt against
 * 3.82 fC at 1, and the frame counts need 3.81 fC. The grid's breakpoints set most of the steps, so the
-* tighter tolerance costs little time.
+* tighter tolerance cost the model's packet deck no measurable time and the packet bench about 40 %.
 .options method=gear reltol=1e-3 trtol=1
 .include $ROOT/benches/common/step_control.spice

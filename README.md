@@ -77,11 +77,9 @@ The drawn core, `signoff run signoff/pc_core.toml` in the same run: verdict PASS
 <!-- end of results -->
 
 The table above and doc/block_figures.md come from the run named at its head; doc/block_figures.md
-also lists each simulation's analysis time. That run ended SIGNOFF FAIL: model_sweep at ss_cold did not finish
-inside its 20-minute time-out with every bench sharing the cores, so model_inl_1024 had no figure there
-and the planted cup fault, which that row judges, could not be judged. Run alone, the same command at
-ss_cold took 6.2 minutes and gave an INL of 0.85 count (runs/model-sweep-ss_cold-2026-12-24). Its
-time-out is now 60 minutes, which no whole run has tried yet. The model rows come from the Python loop model, whose
+also lists each simulation's analysis time. That run ended SIGNOFF OPEN: every row is met except
+overload_recovery at ss_cold, which stands in signoff/pending with the other open items, and the three
+planted faults of the converter and the layout fault of pc_core are caught. The model rows come from the Python loop model, whose
 parameters the model_sweep and model_agreement benches simulate at each corner from the blocks (the
 extracted pc_core among them); model_agreement also runs the five 128-clock frames of the whole circuit
 at tt and compares the counts. The logic rows come from the frame counter's testbench in Icarus and from

@@ -160,9 +160,7 @@ and their error from the endpoint line (scripts/plots.py, from the run named in 
 
 ![1024-clock model transfer curve and endpoint error](transfer_1024.png)
 
-The model's 1024-clock frame at 16 log-spaced inputs from 1 nA to 31 nA at tt and ff_hot. In the run that
-made the plot the ss_cold sweep did not finish inside its time-out; run alone it gave an INL of 0.85
-count (runs/model-sweep-ss_cold-2026-12-24).
+The model's 1024-clock frame at 16 log-spaced inputs from 1 nA to 31 nA at every corner.
 
 ## Layout
 

@@ -346,8 +346,11 @@ sets trtol to 1 in every deck that holds a code model, so the whole-converter be
 block benches at ngspice's default of 7. At trtol = 1 the packet bench reads 3.82 fC and the converter's
 own modulator netlist (pc_modulator in spice/photocounter.spice) in one deck reads 3.81 fC, against
 4.06 fC and 3.90 fC at 7; the converter with its counter reads 3.81 fC. Every transient bench now runs
-at trtol = 1 (benches/common/simulator_options.spice), which cost no measurable time, because the grid's
-breakpoints set most of the steps. The model's packet deck
+at trtol = 1 (benches/common/simulator_options.spice). The grid's breakpoints set most of the steps, so
+the model's packet deck took the same time at both values (248 s against 244 s at tt, run alone), while
+the packet bench took 13.5 minutes a corner in run signoff-2026-12-24-ci4 against 11.4 in run
+signoff-2026-12-24-ci3, although the whole-converter benches ran a fifth faster in ci4, so the tighter
+tolerance costs it about 40 %. The model's packet deck
 (benches/model/packet.sp) takes the charge balance in pc_modulator with FRST and OVER held low after one
 reset period, at 12 nA over periods 10 to 130, about 3.5 minutes of one core. At 15.5 nA, near half
 fill, it had too few ramp periods to separate the residue under the smaller packet of the planted fault.
