@@ -357,7 +357,7 @@ in the same form.
      - The model takes the measured residue from its packet deck at each corner.
      - model_sweep inl_counts at every corner
      - The budget is still missed, and listed in signoff/pending; the model's 1024-clock INL is 0.75
-       to 0.85 count over the corners with it (run signoff-2026-12-24-ci4).
+       to 0.85 count over the corners with it (run signoff-2026-12-24-ci5).
    * - M4
      - The model's packet deck ran the whole converter with its counter's image not found (ngspice
        lower-cased its path), so FRST and OVER sat at the bridge's undefined level. In the project's CI

@@ -78,7 +78,7 @@ def mark_extracted(table, rows):
     for line in table.splitlines():
         cells = line.split(" | ")
         if cells[0].lstrip("| ") in rows:
-            line = line.replace("on the schematic |", "on the extracted core |")
+            line = line.replace("on the schematic", "on the extracted core")
         lines.append(line)
     return "\n".join(lines)
 

@@ -33,7 +33,7 @@ simulation through ngspice's d_cosim with Icarus Verilog.
 ## Results
 
 <!-- results: written by scripts/readme_results.py -->
-Run `signoff-2026-12-24-ci3` (`signoff run signoff/photocounter.toml` on commit 9c0ccbb, 2026-12-24), kept in runs/signoff-2026-12-24-ci3/. Every bench that holds pc_core simulates its extraction, with the other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). Benches that simulate the extracted pc_core: frame128, dark128, overload, integrator_loop, packet, model_sweep, model_agreement; the others (comparator, phases, bias_startup, logic_bench, logic_flow) hold schematic cells or no cell. Verdict of that run: FAIL.
+Run `signoff-2026-12-24-ci5` (`signoff run signoff/photocounter.toml` on commit c45badf, 2026-12-24), kept in runs/signoff-2026-12-24-ci5/. Every bench that holds pc_core simulates its extraction, with the other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). Benches that simulate the extracted pc_core: frame128, dark128, overload, integrator_loop, packet, model_sweep, model_agreement; the others (comparator, phases, bias_startup, logic_bench, logic_flow) hold schematic cells or no cell. Verdict of that run: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Run `signoff-2026-12-24-ci3` (`signoff run signoff/photocounter.toml` on commit 
 | Total supply power, whole circuit on transistors, typical | at most 0.12 | 0.061367 | mW | tt | 0.061367 | 0.061367 | met on the extracted core |
 | Integrator loop phase margin with its feedback capacitor, the photodiode and the comparator load, extracted, every corner | at least 55 | 101.23 | deg | ss_cold | 101.23 | 112.65 | met on the extracted core |
 | Bias current error 20 us after the end of a 10 us supply ramp, every corner | at most 5 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Model, largest count error from the endpoint line, 1024-clock frame, 16 log-spaced inputs from 1 to 31 nA, every corner | at most 2 |  | counts |  |  |  | not measured |
+| Model, largest count error from the endpoint line, 1024-clock frame, 16 log-spaced inputs from 1 to 31 nA, every corner | at most 2 | 0.8545 | counts | tt | 0.7514 | 0.8545 | met on the extracted core |
 | Model against transistors, largest count difference at 1, 4, 8, 16 and 31 nA, 128-clock frame, typical | at most 1 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | Self-checking frame counter testbench, failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Frame counter outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -54,13 +54,13 @@ Run `signoff-2026-12-24-ci3` (`signoff run signoff/photocounter.toml` on commit 
 | Frame counter, worst setup and hold slack at the slow corner with a 5% derate | at least 0 | 0.9631 | ns | tt | 0.9631 | 0.9631 | met |
 | Frame counter, worst setup and hold slack at the fast corner with a 5% derate | at least 0 | 0.1185 | ns | tt | 0.1185 | 0.1185 | met |
 | Transistors, largest count error from the endpoint line, 1024-clock frame, typical (make target) | at most 2 |  | counts |  |  |  | not measured (stretch) |
-| Model, count noise at 16 nA, 1024-clock frame (estimate from .noise) | at most 0.5 |  | counts rms |  |  |  | not measured (stretch) |
+| Model, count noise at 16 nA, 1024-clock frame (estimate from .noise) | at most 0.5 | 0.1717 | counts rms | ff_hot | 0.1393 | 0.1717 | met on the extracted core (stretch) |
 | Area of the drawn core | no limit | 9508.3 | um2 | the bounding box of pc_core | 9508.3 | 9508.3 | measured (stretch) |
 | Packets delivered less counts, largest over the five frames; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | Packets delivered less count in the dark frame; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | 10 nA frame after two 100 nA frames, difference from the steady 10 nA count | at most 1 | 2 | counts | ss_cold | 1 | 2 | missed on the extracted core |
 | Reference current of the ramped bias 20 us after the ramp; a bias stuck off reads far below 2 uA | at least 2, at most 5 | 4.843 | uA | ff_hot | 2.6898 | 4.843 | met on the schematic |
-| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 | 0.27086 | mV | ss_cold | 0.020513 | 0.27086 | met on the extracted core |
+| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 | 0.26708 | mV | ss_cold | 0.020048 | 0.26708 | met on the extracted core |
 | Comparator decision time at 10 uV overdrive, from the clock edge to FIRE | at most 4 | 2.9812 | ns | ss_cold | 1.1635 | 2.9812 | met on the schematic |
 | Smallest gap between P1 and P2 | at least 0.5 | 1.4175 | ns | ff_hot | 1.4175 | 3.0859 | met on the schematic |
 | Smallest gap between DMP and CMB | at least 0.5 | 1.1349 | ns | ff_hot | 1.1349 | 2.6182 | met on the schematic |
@@ -73,7 +73,7 @@ The drawn core, `signoff run signoff/pc_core.toml` in the same run: verdict PASS
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Integrator loop phase margin of the extracted pc_core with the photodiode on PDB, worse end of the VINT window | at least 55 | 101.19 | deg | ss_cold | 101.19 | 112.43 | met |
-| Charge per dump of the extracted cup, from the integration slopes with and without dumps; 3.18 fC to 4.41 fC keeps the fill at 31 nA inside 70% to 97% | at least 3.2, at most 4.4 | 4.2652 | fC | ss_cold | 3.4719 | 4.2652 | met |
+| Charge per dump of the extracted cup, from the integration slopes with and without dumps; 3.18 fC to 4.41 fC keeps the fill at 31 nA inside 70% to 97% | at least 3.2, at most 4.4 | 4.2534 | fC | ss_cold | 3.4985 | 4.2534 | met |
 <!-- end of results -->
 
 The table above and doc/block_figures.md come from the run named at its head; doc/block_figures.md

@@ -1,17 +1,17 @@
 # Block figures
 
-Every figure that the block benches printed in run `signoff-2026-12-24-ci3` (commit 9c0ccbb), read from the
+Every figure that the block benches printed in run `signoff-2026-12-24-ci5` (commit c45badf), read from the
 benches' ngspice logs by scripts/readme_results.py. packet, integrator_loop simulate the extracted pc_core; the other block benches hold schematic cells only.
 
 ## packet
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| qpkt_fc | 4.06038 | 4.39741 | 3.6161 |
-| step_mv | 69.7033 | 69.2135 | 68.9066 |
-| residue_pct | 4.05441 | 3.9624 | 4.66235 |
-| vin_vcm_mv | 0.120752 | 0.270862 | 0.0205126 |
-| dumps | 150 | 135 | 162 |
+| qpkt_fc | 3.82009 | 4.20554 | 3.44784 |
+| step_mv | 65.9079 | 66.4562 | 65.7488 |
+| residue_pct | 3.67047 | 3.7352 | 4.05689 |
+| vin_vcm_mv | 0.117896 | 0.267082 | 0.0200481 |
+| dumps | 155 | 136 | 178 |
 
 ## comparator
 
@@ -95,34 +95,34 @@ prints with rusage, with the runs sharing 8 cores. A run whose log has no such l
 | bias_startup | ff_hot | 0.0 |
 | bias_startup | ss_cold | 0.0 |
 | bias_startup | tt | 0.0 |
-| comparator | ff_hot | 1.5 |
-| comparator | ss_cold | 1.4 |
-| comparator | tt | 1.7 |
-| dark128 | ff_hot | 6.5 |
-| dark128 | ss_cold | 6.4 |
-| dark128 | tt | 6.3 |
-| dark128 | tt_sample_1 | 6.2 |
-| dark128 | tt_sample_10 | 5.1 |
-| dark128 | tt_sample_2 | 6.5 |
-| dark128 | tt_sample_3 | 6.3 |
-| dark128 | tt_sample_4 | 6.3 |
-| dark128 | tt_sample_5 | 6.2 |
-| dark128 | tt_sample_6 | 6.2 |
-| dark128 | tt_sample_7 | 6.1 |
-| dark128 | tt_sample_8 | 5.2 |
-| dark128 | tt_sample_9 | 5.4 |
-| frame128 | ff_hot | 28.0 |
-| frame128 | ss_cold | 27.8 |
-| frame128 | tt | 27.6 |
-| integrator_loop | ff_hot | 0.3 |
-| integrator_loop | ss_cold | 0.3 |
-| integrator_loop | tt | 0.3 |
-| overload | ff_hot | 20.5 |
-| overload | ss_cold | 21.0 |
-| overload | tt | 20.1 |
+| comparator | ff_hot | 1.2 |
+| comparator | ss_cold | 1.2 |
+| comparator | tt | 1.2 |
+| dark128 | ff_hot | 3.8 |
+| dark128 | ss_cold | 3.7 |
+| dark128 | tt | 3.8 |
+| dark128 | tt_sample_1 | 3.7 |
+| dark128 | tt_sample_10 | 4.0 |
+| dark128 | tt_sample_2 | 3.7 |
+| dark128 | tt_sample_3 | 4.1 |
+| dark128 | tt_sample_4 | 4.3 |
+| dark128 | tt_sample_5 | 4.1 |
+| dark128 | tt_sample_6 | 4.3 |
+| dark128 | tt_sample_7 | 4.3 |
+| dark128 | tt_sample_8 | 4.1 |
+| dark128 | tt_sample_9 | 4.0 |
+| frame128 | ff_hot | 20.3 |
+| frame128 | ss_cold | 20.1 |
+| frame128 | tt | 19.7 |
+| integrator_loop | ff_hot | 0.2 |
+| integrator_loop | ss_cold | 0.2 |
+| integrator_loop | tt | 0.2 |
+| overload | ff_hot | 16.6 |
+| overload | ss_cold | 16.5 |
+| overload | tt | 16.0 |
 | packet | ff_hot | 12.0 |
-| packet | ss_cold | 11.1 |
-| packet | tt | 11.4 |
-| phases | ff_hot | 0.6 |
-| phases | ss_cold | 0.6 |
-| phases | tt | 0.6 |
+| packet | ss_cold | 11.4 |
+| packet | tt | 11.7 |
+| phases | ff_hot | 0.4 |
+| phases | ss_cold | 0.4 |
+| phases | tt | 0.4 |

@@ -110,7 +110,7 @@ The table is signoff's table of the run named at its head, with the rows whose b
 drawn pc_core marked 'on the extracted core'. Rows of the model say so in their first word.
 
 <!-- characteristics: written by scripts/readme_results.py -->
-Run `signoff-2026-12-24-ci3` (commit 9c0ccbb), verdict FAIL.
+Run `signoff-2026-12-24-ci5` (commit c45badf), verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ Run `signoff-2026-12-24-ci3` (commit 9c0ccbb), verdict FAIL.
 | Total supply power, whole circuit on transistors, typical | at most 0.12 | 0.061367 | mW | tt | 0.061367 | 0.061367 | met on the extracted core |
 | Integrator loop phase margin with its feedback capacitor, the photodiode and the comparator load, extracted, every corner | at least 55 | 101.23 | deg | ss_cold | 101.23 | 112.65 | met on the extracted core |
 | Bias current error 20 us after the end of a 10 us supply ramp, every corner | at most 5 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Model, largest count error from the endpoint line, 1024-clock frame, 16 log-spaced inputs from 1 to 31 nA, every corner | at most 2 |  | counts |  |  |  | not measured |
+| Model, largest count error from the endpoint line, 1024-clock frame, 16 log-spaced inputs from 1 to 31 nA, every corner | at most 2 | 0.8545 | counts | tt | 0.7514 | 0.8545 | met on the extracted core |
 | Model against transistors, largest count difference at 1, 4, 8, 16 and 31 nA, 128-clock frame, typical | at most 1 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | Self-checking frame counter testbench, failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Frame counter outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -131,13 +131,13 @@ Run `signoff-2026-12-24-ci3` (commit 9c0ccbb), verdict FAIL.
 | Frame counter, worst setup and hold slack at the slow corner with a 5% derate | at least 0 | 0.9631 | ns | tt | 0.9631 | 0.9631 | met |
 | Frame counter, worst setup and hold slack at the fast corner with a 5% derate | at least 0 | 0.1185 | ns | tt | 0.1185 | 0.1185 | met |
 | Transistors, largest count error from the endpoint line, 1024-clock frame, typical (make target) | at most 2 |  | counts |  |  |  | not measured (stretch) |
-| Model, count noise at 16 nA, 1024-clock frame (estimate from .noise) | at most 0.5 |  | counts rms |  |  |  | not measured (stretch) |
+| Model, count noise at 16 nA, 1024-clock frame (estimate from .noise) | at most 0.5 | 0.1717 | counts rms | ff_hot | 0.1393 | 0.1717 | met on the extracted core (stretch) |
 | Area of the drawn core | no limit | 9508.3 | um2 | the bounding box of pc_core | 9508.3 | 9508.3 | measured (stretch) |
 | Packets delivered less counts, largest over the five frames; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | Packets delivered less count in the dark frame; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | 10 nA frame after two 100 nA frames, difference from the steady 10 nA count | at most 1 | 2 | counts | ss_cold | 1 | 2 | missed on the extracted core |
 | Reference current of the ramped bias 20 us after the ramp; a bias stuck off reads far below 2 uA | at least 2, at most 5 | 4.843 | uA | ff_hot | 2.6898 | 4.843 | met on the schematic |
-| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 | 0.27086 | mV | ss_cold | 0.020513 | 0.27086 | met on the extracted core |
+| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 | 0.26708 | mV | ss_cold | 0.020048 | 0.26708 | met on the extracted core |
 | Comparator decision time at 10 uV overdrive, from the clock edge to FIRE | at most 4 | 2.9812 | ns | ss_cold | 1.1635 | 2.9812 | met on the schematic |
 | Smallest gap between P1 and P2 | at least 0.5 | 1.4175 | ns | ff_hot | 1.4175 | 3.0859 | met on the schematic |
 | Smallest gap between DMP and CMB | at least 0.5 | 1.1349 | ns | ff_hot | 1.1349 | 2.6182 | met on the schematic |
