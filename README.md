@@ -33,7 +33,7 @@ simulation through ngspice's d_cosim with Icarus Verilog.
 ## Results
 
 <!-- results: written by scripts/readme_results.py -->
-Run `signoff-2026-12-24-ci5` (`signoff run signoff/photocounter.toml` on commit c45badf, 2026-12-24), kept in runs/signoff-2026-12-24-ci5/. Every bench that holds pc_core simulates its extraction, with the other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). Benches that simulate the extracted pc_core: frame128, dark128, overload, integrator_loop, packet, model_sweep, model_agreement; the others (comparator, phases, bias_startup, logic_bench, logic_flow) hold schematic cells or no cell. Verdict of that run: OPEN.
+Run `signoff-2026-12-24-ci6` (`signoff run signoff/photocounter.toml` on commit 4a1c5c9, 2026-12-24), kept in runs/signoff-2026-12-24-ci6/. Every bench that holds pc_core simulates its extraction, with the other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). Benches that simulate the extracted pc_core: frame128, dark128, overload, integrator_loop, packet, model_sweep, model_agreement; the others (comparator, phases, bias_startup, logic_bench, logic_flow) hold schematic cells or no cell. Verdict of that run: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

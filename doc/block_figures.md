@@ -1,6 +1,6 @@
 # Block figures
 
-Every figure that the block benches printed in run `signoff-2026-12-24-ci5` (commit c45badf), read from the
+Every figure that the block benches printed in run `signoff-2026-12-24-ci6` (commit 4a1c5c9), read from the
 benches' ngspice logs by scripts/readme_results.py. packet, integrator_loop simulate the extracted pc_core; the other block benches hold schematic cells only.
 
 ## packet
@@ -95,34 +95,34 @@ prints with rusage, with the runs sharing 8 cores. A run whose log has no such l
 | bias_startup | ff_hot | 0.0 |
 | bias_startup | ss_cold | 0.0 |
 | bias_startup | tt | 0.0 |
-| comparator | ff_hot | 1.2 |
-| comparator | ss_cold | 1.2 |
-| comparator | tt | 1.2 |
-| dark128 | ff_hot | 3.8 |
-| dark128 | ss_cold | 3.7 |
-| dark128 | tt | 3.8 |
-| dark128 | tt_sample_1 | 3.7 |
-| dark128 | tt_sample_10 | 4.0 |
-| dark128 | tt_sample_2 | 3.7 |
-| dark128 | tt_sample_3 | 4.1 |
-| dark128 | tt_sample_4 | 4.3 |
-| dark128 | tt_sample_5 | 4.1 |
-| dark128 | tt_sample_6 | 4.3 |
-| dark128 | tt_sample_7 | 4.3 |
-| dark128 | tt_sample_8 | 4.1 |
-| dark128 | tt_sample_9 | 4.0 |
-| frame128 | ff_hot | 20.3 |
-| frame128 | ss_cold | 20.1 |
-| frame128 | tt | 19.7 |
+| comparator | ff_hot | 1.0 |
+| comparator | ss_cold | 1.1 |
+| comparator | tt | 1.3 |
+| dark128 | ff_hot | 3.6 |
+| dark128 | ss_cold | 3.5 |
+| dark128 | tt | 3.5 |
+| dark128 | tt_sample_1 | 3.5 |
+| dark128 | tt_sample_10 | 3.5 |
+| dark128 | tt_sample_2 | 3.6 |
+| dark128 | tt_sample_3 | 3.5 |
+| dark128 | tt_sample_4 | 3.6 |
+| dark128 | tt_sample_5 | 3.4 |
+| dark128 | tt_sample_6 | 3.6 |
+| dark128 | tt_sample_7 | 3.6 |
+| dark128 | tt_sample_8 | 3.5 |
+| dark128 | tt_sample_9 | 3.5 |
+| frame128 | ff_hot | 18.4 |
+| frame128 | ss_cold | 18.1 |
+| frame128 | tt | 17.8 |
 | integrator_loop | ff_hot | 0.2 |
 | integrator_loop | ss_cold | 0.2 |
 | integrator_loop | tt | 0.2 |
-| overload | ff_hot | 16.6 |
-| overload | ss_cold | 16.5 |
-| overload | tt | 16.0 |
-| packet | ff_hot | 12.0 |
-| packet | ss_cold | 11.4 |
-| packet | tt | 11.7 |
+| overload | ff_hot | 15.4 |
+| overload | ss_cold | 15.1 |
+| overload | tt | 15.0 |
+| packet | ff_hot | 11.1 |
+| packet | ss_cold | 10.6 |
+| packet | tt | 10.7 |
 | phases | ff_hot | 0.4 |
 | phases | ss_cold | 0.4 |
 | phases | tt | 0.4 |

@@ -110,7 +110,7 @@ The table is signoff's table of the run named at its head, with the rows whose b
 drawn pc_core marked 'on the extracted core'. Rows of the model say so in their first word.
 
 <!-- characteristics: written by scripts/readme_results.py -->
-Run `signoff-2026-12-24-ci5` (commit c45badf), verdict OPEN.
+Run `signoff-2026-12-24-ci6` (commit 4a1c5c9), verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
