@@ -3,7 +3,7 @@ Bias start-up from a supply ramp
 * ramped supply
 vramp supply_ramp 0 pwl(0 0 10u {vdd})
 rramp supply_ramp vdd_ramp 10
-xramp vdd_ramp 0 vbp_ramp vcp_ramp vcn_ramp vth_ramp pc_bias
+xramp vdd_ramp 0 vbp_ramp vcp_ramp vcn_ramp vth_ramp vthr_ramp pc_bias
 
 * steady supply
 * The reference current comes from this second instance, held on by a nodeset,
@@ -11,7 +11,7 @@ xramp vdd_ramp 0 vbp_ramp vcp_ramp vcn_ramp vth_ramp pc_bias
 vsteady supply_steady 0 {vdd}
 rsteady supply_steady vdd_steady 10
 vbias_steady vdd_steady vdd_steady_bias 0
-xsteady vdd_steady_bias 0 vbp_steady vcp_steady vcn_steady vth_steady pc_bias
+xsteady vdd_steady_bias 0 vbp_steady vcp_steady vcn_steady vth_steady vthr_steady pc_bias
 .nodeset v(xsteady.vn)=0.22 v(vbp_steady)={vdd-0.55} v(vcn_steady)=0.53
 + v(vcp_steady)={vdd-0.75} v(xsteady.x)=0
 

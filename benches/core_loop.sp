@@ -1,16 +1,16 @@
 Integrator loop of pc_core alone, gain and phase margin
 
-.param vref=0.31
+.param vref=0.298
 .param iph=16n
 
 * supply and bias lines
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vcp vcn vth bias_lines
+xbias vdd 0 vbp vcp vcn vth vthr bias_lines
 .nodeset v(xbias.vn)=0.22 v(vbp)={vdd-0.55} v(vcn)=0.53 v(vcp)={vdd-0.75}
 
 * integrator in the integrate state
 * FB is held open inside the cell and an identical gate outside closes the loop, so the probe can sit in series.
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 pc_core
+xcore vdd 0 in pdb vref vth vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vthr vdd 0 pc_core
 vref vref 0 {vref}
 
 * photodiode on the real PDB
@@ -35,9 +35,9 @@ bservo servo 0 v=0.275+0.175*tanh(1e3*(v(vint)-v(vth)-v(side)))
 lservo servo in 1e15
 
 * copy of the OTA for transconductance and output conductance at the same point, on a bias cell of its own
-xbiasgm vdd 0 vbpgm vcpgm vcngm vthgm bias_lines
+xbiasgm vdd 0 vbpgm vcpgm vcngm vthgm vthrgm bias_lines
 .nodeset v(xbiasgm.vn)=0.22 v(vbpgm)={vdd-0.55} v(vcngm)=0.53 v(vcpgm)={vdd-0.75}
-xgm vdd 0 ingm pdbgm vref vthgm vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 pc_core
+xgm vdd 0 ingm pdbgm vref vthgm vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vthrgm vdd 0 pc_core
 egm ingm0 0 in 0 1
 vgm ingm ingm0 0
 eout vintgm0 0 vint 0 1

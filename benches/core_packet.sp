@@ -1,18 +1,18 @@
 Cup packet of pc_core alone, from two integration slopes
 
-.param vref=0.31
+.param vref=0.298
 * 6 nA keeps VINT's swing over the run under about 170 mV, even with a packet of twice the size.
 .param iph=6n
 
 * supply, bias lines and comparator input
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vcp vcn vth bias_lines
+xbias vdd 0 vbp vcp vcn vth vthr bias_lines
 .nodeset v(xbias.vn)=0.22 v(vbp)={vdd-0.55} v(vcn)=0.53 v(vcp)={vdd-0.75}
 xcomparator vdd 0 vint vth comparator_input
 
 * core with the photodiode on the real PDB
 * The start switch (PDS) stays open, as in every frame that does not follow an overload.
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb 0 pc_core
+xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb 0 vthr vdd 0 pc_core
 vreference reference 0 {vref}
 rreference reference vref 50
 * Step the current on after the operating point, because the shunt alone would carry it there.

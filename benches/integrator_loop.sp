@@ -1,15 +1,15 @@
 Integrator loop gain and phase margin
 
-.param vref=0.31
+.param vref=0.298
 .param iph=16n
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vcp vcn vth pc_bias
+xbias vdd 0 vbp vcp vcn vth vthr pc_bias
 
 * integrator in the integrate state
 * FB is held open inside the cell and an identical gate outside closes the loop, so the probe can sit in series.
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 pc_core
+xcore vdd 0 in pdb vref vth vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vthr vdd 0 pc_core
 vref vref 0 {vref}
 
 * photodiode on the real PDB
@@ -36,8 +36,8 @@ bservo servo 0 v=0.275+0.175*tanh(1e3*(v(vint)-v(vth)-v(side)))
 lservo servo in 1e15
 
 * copy of the OTA for transconductance and output conductance at the same point, on a bias cell of its own
-xbiasgm vdd 0 vbpgm vcpgm vcngm vthgm pc_bias
-xgm vdd 0 ingm pdbgm vref vthgm vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 pc_core
+xbiasgm vdd 0 vbpgm vcpgm vcngm vthgm vthrgm pc_bias
+xgm vdd 0 ingm pdbgm vref vthgm vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vthrgm vdd 0 pc_core
 egm ingm0 0 in 0 1
 vgm ingm ingm0 0
 eout vintgm0 0 vint 0 1

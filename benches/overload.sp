@@ -1,11 +1,11 @@
 Whole converter after an overload, two 100 nA frames, then two 10 nA frames
 .include $ROOT/benches/common/whole_circuit.spice
 
-* photocurrent above full scale, then a steady 10 nA
+* photocurrent above full scale, then a steady 10 nA from the recovery clocks after the second frame
 * It starts from zero, because a current in the operating point would flow through the 500 Mohm shunt.
-iphoto in pdb pwl(0 0 10n 0 10.1n 100n 26.5u 100n 26.505u 10n)
+iphoto in pdb pwl(0 0 10n 0 10.1n 100n 27u 100n 27.005u 10n)
 
-.tran 0.5n 52.15u 0 2n
+.tran 0.5n 52.95u 0 2n
 
 .control
 save v(supply) v(vref) v(xdut.xmodulator.vint) v(xdut.xmodulator.dmp) v(xdut.xmodulator.xcore.pa) v(xdut.xmodulator.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)

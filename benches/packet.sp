@@ -1,25 +1,28 @@
 Cup packet charge, integrator step and residue
 
-.param vref=0.31
+.param vref=0.298
 .param iph=15.5n
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vcp vcn vth pc_bias
+xbias vdd 0 vbp vcp vcn vth vthr pc_bias
 
 * clock through a kit buffer
 vclock clock 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 xclock clk clock vdd 0 sg13g2_buf_1
 
-* frame reset for the first two periods, released after a falling edge as the counter does
-* The reset closes the integrator in unity gain, so the operating point is that of a frame start.
+* restore reset for the first two periods, released after a falling edge as the counter does
+* The reset closes the integrator in unity gain, so the operating point is that of a settled converter.
 vframe frame 0 pwl(0 {vdd} 150.3n {vdd} 150.5n 0)
 xframe frst frame vdd 0 sg13g2_buf_1
+xrestore restore frame vdd 0 sg13g2_buf_1
 
 * core, comparator and phases as at top level
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb pds pc_core
+xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb pds vthr yin ycm
++ pc_core
 xcmp vdd 0 vint vth ck fire pc_comparator
-xphases vdd 0 clk fire frst ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec pc_phases
+xphases vdd 0 clk fire frst ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec restore yin ycm
++ pc_phases
 xdecload decn dec vdd 0 sg13g2_inv_1
 
 * packet reference

@@ -18,7 +18,12 @@ xfire fire fire_src vdd 0 sg13g2_buf_1
 vfrst frst_src 0 pwl(0 0 255.3n 0 255.5n {vdd} 355.3n {vdd} 355.5n 0 855.3n 0 855.5n {vdd} 955.3n {vdd} 955.5n 0)
 xfrst frst frst_src vdd 0 sg13g2_buf_1
 
-xphases vdd_phases 0 clk fire frst ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec pc_phases
+* RESTORE with FRST in period 3 only, so period 3 is a restore period and period 9 a frame start
+vrestore restore_src 0 pwl(0 0 255.3n 0 255.5n {vdd} 355.3n {vdd} 355.5n 0)
+xrestore restore restore_src vdd 0 sg13g2_buf_1
+
+xphases vdd_phases 0 clk fire frst ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec restore yin ycm
++ pc_phases
 
 * switch gate loads
 cck ck 0 10f
@@ -34,16 +39,19 @@ cfb fb 0 10f
 cfbb fbb 0 10f
 cpds pds 0 10f
 cdec dec 0 10f
+cyin yin 0 10f
+cycm ycm 0 10f
 
 .csparam supply={vdd}
 .options method=gear reltol=1e-4
 .save v(clk) v(ck) v(p1) v(p2) v(dmp) v(cmb) v(rug) v(rugb) v(rth) v(rthb) v(fb) v(fbb) v(pds) v(dec)
-+ v(xphases.dec_clock) i(vmeter)
++ v(yin) v(ycm) v(xphases.dec_clock) i(vmeter)
 * every internal node of the block, for the rail excursion
 .save v(xphases.capture_ramp) v(xphases.dec_clock) v(xphases.dec_clock_n) v(xphases.dec_in)
 + v(xphases.master) v(xphases.master_n) v(xphases.master_fb) v(xphases.slave) v(xphases.slave_fb)
 + v(xphases.settle_ramp) v(xphases.settled) v(xphases.guard_ramp) v(xphases.guard) v(xphases.rug_n)
-+ v(xphases.rth_ramp) v(xphases.fb_ramp) v(xphases.start_ramp)
++ v(xphases.rth_ramp) v(xphases.fb_ramp) v(xphases.start_ramp) v(xphases.rth_restore) v(xphases.restoring)
++ v(xphases.detach) v(xphases.detach_ramp) v(xphases.detach_late)
 
 .control
 set noaskquit
@@ -149,12 +157,12 @@ if vecmax(both_plates) > 0
   let gap_dmp_cmb = -1
 end
 
-* reset switches at the two frame starts
+* reset switches in the restore period
 let gap_rug_rth = 1
 let gap_rth_fb = 1
 let pds_width = 1
 let frame = 0
-while frame < 2
+while frame < 1
   let start = 300n + frame*600n
   let late = start + 30n
   let early = start - 60n
@@ -196,10 +204,49 @@ while frame < 2
   let pds_width = min(pds_width, t_pds_fall - t_pds_rise)
   let pds_lag = t_pds_rise - t_rug_rise
   let shown = pds_lag*1e9
-  echo "PDS starts $&shown ns after RUG at frame start $&frame"
+  echo "PDS starts $&shown ns after RUG in the restore period"
   let frame = frame + 1
 end
-echo "frame starts checked"
+echo "restore period checked"
+
+* detach at the frame start: y leaves IN before it goes to V_CM and before RTH closes, and returns after
+let start = 900n
+let late = start + 30n
+let t_yin_fall = -1
+let t_ycm_rise = -1
+let t_ycm_fall = -1
+let t_yin_rise = -1
+let t_rth_rise = -1
+let t_rthb_fall = -1
+meas tran t_yin_fall when v(yin)=$&half fall=1 td=$&start
+meas tran t_ycm_rise when v(ycm)=$&half rise=1 td=$&start
+meas tran t_ycm_fall when v(ycm)=$&half fall=1 td=$&late
+meas tran t_yin_rise when v(yin)=$&half rise=1 td=$&late
+meas tran t_rth_rise when v(rth)=$&half rise=1 td=$&start
+meas tran t_rthb_fall when v(rthb)=$&half fall=1 td=$&start
+let edges = vector(6)
+compose edges values $&t_yin_fall $&t_ycm_rise $&t_ycm_fall $&t_yin_rise $&t_rth_rise $&t_rthb_fall
+if vecmin(edges) < 0
+  echo "error: missing detach edge at the frame start"
+  quit 1
+end
+let gap_y = min(t_ycm_rise - t_yin_fall, t_yin_rise - t_ycm_fall)
+let gap_detach_rth = min(t_rth_rise, t_rthb_fall) - t_yin_fall
+let detach_window = (time ge 850n)*(time le 1000n)
+let both_y = detach_window*(v(yin) gt half)*(v(ycm) gt half)
+if vecmax(both_y) > 0
+  echo "error: YIN and YCM overlap"
+  let gap_y = -1
+end
+if vecmin(v(fb)*detach_window + supply*(1 - detach_window)) < half
+  echo "error: FB opened in the detach"
+  let gap_detach_rth = -1
+end
+if vecmax(v(rug)*detach_window) > half
+  echo "error: RUG closed in the detach"
+  let gap_detach_rth = -1
+end
+echo "frame start checked"
 
 if failures > 0
   echo "error: $&failures periods with a wrong DEC"
@@ -212,7 +259,7 @@ meas tran supply_current avg i(vmeter) from=100n to=1.3u
 let late_window = time ge 100n
 let above = -1
 let below = -1
-foreach node xphases.capture_ramp xphases.dec_clock xphases.dec_clock_n xphases.dec_in xphases.master xphases.master_n xphases.master_fb xphases.slave xphases.slave_fb xphases.settle_ramp xphases.settled xphases.guard_ramp xphases.guard xphases.rug_n xphases.rth_ramp xphases.fb_ramp xphases.start_ramp ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec
+foreach node xphases.capture_ramp xphases.dec_clock xphases.dec_clock_n xphases.dec_in xphases.master xphases.master_n xphases.master_fb xphases.slave xphases.slave_fb xphases.settle_ramp xphases.settled xphases.guard_ramp xphases.guard xphases.rug_n xphases.rth_ramp xphases.fb_ramp xphases.start_ramp xphases.rth_restore xphases.restoring xphases.detach xphases.detach_ramp xphases.detach_late ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec yin ycm
   let above = max(above, vecmax(v($node)*late_window) - supply)
   let below = max(below, -vecmin(v($node)*late_window))
 end
@@ -230,6 +277,8 @@ let dec_clock_ns = dec_clock*1e9
 let gap_rug_rth_ns = gap_rug_rth*1e9
 let gap_rth_fb_ns = gap_rth_fb*1e9
 let pds_width_ns = pds_width*1e9
+let gap_y_ns = gap_y*1e9
+let gap_detach_rth_ns = gap_detach_rth*1e9
 let phases_ua = supply_current*1e6
 echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
 echo "gap_dmp_cmb_ns = $&gap_dmp_cmb_ns"
@@ -239,6 +288,8 @@ echo "dec_clock_ns = $&dec_clock_ns"
 echo "gap_rug_rth_ns = $&gap_rug_rth_ns"
 echo "gap_rth_fb_ns = $&gap_rth_fb_ns"
 echo "pds_width_ns = $&pds_width_ns"
+echo "gap_y_ns = $&gap_y_ns"
+echo "gap_detach_rth_ns = $&gap_detach_rth_ns"
 echo "phases_ua = $&phases_ua"
 
 * report the analysis time for the run record

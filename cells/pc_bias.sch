@@ -11,6 +11,7 @@ C {opin.sym} -560 -960 0 0 {name=p3 lab=VBP}
 C {opin.sym} -560 -940 0 0 {name=p4 lab=VCP}
 C {opin.sym} -560 -920 0 0 {name=p5 lab=VCN}
 C {opin.sym} -560 -900 0 0 {name=p6 lab=VTH}
+C {opin.sym} -560 -880 0 0 {name=p7 lab=VTHR}
 T {Beta multiplier} -600 -860 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -700 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -730 0 0 {name=l1 lab=VDD}
@@ -139,14 +140,18 @@ C {lab_pin.sym} 120 820 0 0 {name=l83 lab=SN}
 C {lab_pin.sym} 120 880 0 0 {name=l84 lab=VSS}
 T {11 segments, M15 source near 0.2 V} 150 830 0 0 0.2 0.2 {}
 T {VTH divider} 600 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 700 450 0 0 {name=R5 w=0.5u l=21u model=rhigh body=VSS spiceprefix=X b=12 m=1}
+C {sg13g2_pr/rhigh.sym} 700 450 0 0 {name=R5 w=0.5u l=22.6u model=rhigh body=VSS spiceprefix=X b=12 m=1}
 C {lab_pin.sym} 700 420 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 700 480 0 0 {name=l86 lab=VTH}
-T {13 of 24 segments, VTH = 0.458 VDD, 0.8 uA} 730 430 0 0 0.2 0.2 {}
+T {13 segments of 22.6 um against 249 um below, VTH = 0.458 VDD, 0.8 uA} 730 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 650 0 0 {name=R6 w=0.5u l=21u model=rhigh body=VSS spiceprefix=X b=10 m=1}
-C {lab_pin.sym} 700 620 0 0 {name=l87 lab=VTH}
+C {lab_pin.sym} 700 620 0 0 {name=l87 lab=VTHR}
 C {lab_pin.sym} 700 680 0 0 {name=l88 lab=VSS}
-T {11 of 24 segments} 730 630 0 0 0.2 0.2 {}
+T {11 segments of 21 um} 730 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 550 0 0 {name=R6A w=0.5u l=17.8u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 520 0 0 {name=l331 lab=VTH}
+C {lab_pin.sym} 1000 580 0 0 {name=l332 lab=VTHR}
+T {VTHR = VTH - 0.031 VDD: VINT settles half a packet under VTH} 1030 530 0 0 0.2 0.2 {}
 T {Decoupling} 1500 -860 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -700 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -730 0 0 {name=l89 lab=VBP}
@@ -206,6 +211,27 @@ C {lab_pin.sym} 2050 170 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2050 230 0 0 {name=l128 lab=VSS}
 C {lab_pin.sym} 2010 200 0 0 {name=l129 lab=VTH}
 C {lab_pin.sym} 2050 200 0 0 {name=l130 lab=VSS}
+T {VTHR decoupling, 5 pF, PMOS and NMOS in equal parts so that their gate leakage cancels. It takes the charge of VINT's node at each frame start.} 2350 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M25 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l333 lab=VDD}
+C {lab_pin.sym} 2420 30 0 0 {name=l334 lab=VDD}
+C {lab_pin.sym} 2380 0 0 0 {name=l335 lab=VTHR}
+C {lab_pin.sym} 2420 0 0 0 {name=l336 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=M26 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -30 0 0 {name=l337 lab=VDD}
+C {lab_pin.sym} 2580 30 0 0 {name=l338 lab=VDD}
+C {lab_pin.sym} 2540 0 0 0 {name=l339 lab=VTHR}
+C {lab_pin.sym} 2580 0 0 0 {name=l340 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M27 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 0 {name=l341 lab=VSS}
+C {lab_pin.sym} 2420 230 0 0 {name=l342 lab=VSS}
+C {lab_pin.sym} 2380 200 0 0 {name=l343 lab=VTHR}
+C {lab_pin.sym} 2420 200 0 0 {name=l344 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 200 0 0 {name=M28 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 170 0 0 {name=l345 lab=VSS}
+C {lab_pin.sym} 2580 230 0 0 {name=l346 lab=VSS}
+C {lab_pin.sym} 2540 200 0 0 {name=l347 lab=VTHR}
+C {lab_pin.sym} 2580 200 0 0 {name=l348 lab=VSS}
 T {Wire loads} 1500 350 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1550 450 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1550 420 0 0 {name=l131 lab=VN}

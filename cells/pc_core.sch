@@ -25,6 +25,9 @@ C {ipin.sym} -400 -260 0 0 {name=p18 lab=RTHB}
 C {ipin.sym} -400 -240 0 0 {name=p19 lab=FB}
 C {ipin.sym} -400 -220 0 0 {name=p20 lab=FBB}
 C {ipin.sym} -400 -200 0 0 {name=p21 lab=PDS}
+C {ipin.sym} -400 -180 0 0 {name=p22 lab=VTHR}
+C {ipin.sym} -400 -160 0 0 {name=p23 lab=YIN}
+C {ipin.sym} -400 -140 0 0 {name=p24 lab=YCM}
 T {OTA load} -40 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=ML1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
@@ -230,22 +233,22 @@ C {lab_pin.sym} 3540 960 0 0 {name=l132 lab=VSS}
 T {weak inversion for gm1, short as MU1 shields it} 3560 1000 0 0 0.2 0.2 {}
 T {feedback capacitor} -40 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CF1 model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l133 lab=IN}
+C {lab_pin.sym} 0 1170 0 0 {name=l133 lab=y}
 C {lab_pin.sym} 0 1230 0 0 {name=l134 lab=x}
-T {cup unit, four make C_f} 40 1240 0 0 0.2 0.2 {}
+T {cup unit, four make C_f, input plate y} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 1200 0 0 {name=CF2 model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=l135 lab=IN}
+C {lab_pin.sym} 320 1170 0 0 {name=l135 lab=y}
 C {lab_pin.sym} 320 1230 0 0 {name=l136 lab=x}
 T {cup unit, four make C_f} 360 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 1200 0 0 {name=CF3 model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 0 {name=l137 lab=IN}
+C {lab_pin.sym} 640 1170 0 0 {name=l137 lab=y}
 C {lab_pin.sym} 640 1230 0 0 {name=l138 lab=x}
 T {cup unit, four make C_f} 680 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=CF4 model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1170 0 0 {name=l139 lab=IN}
+C {lab_pin.sym} 960 1170 0 0 {name=l139 lab=y}
 C {lab_pin.sym} 960 1230 0 0 {name=l140 lab=x}
 T {cup unit, four make C_f} 1000 1240 0 0 0.2 0.2 {}
-T {FB and RTH gates} -40 1360 0 0 0.3 0.3 {}
+T {FB and RTH gates, RTH forces VINT to VTHR while y is detached} -40 1360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MFBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l141 lab=x}
 C {lab_pin.sym} -20 1440 0 0 {name=l142 lab=FB}
@@ -261,15 +264,28 @@ T {covers the upper window} 360 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=MRTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1410 0 0 {name=l149 lab=x}
 C {lab_pin.sym} 620 1440 0 0 {name=l150 lab=RTH}
-C {lab_pin.sym} 660 1470 0 0 {name=l151 lab=VTH}
+C {lab_pin.sym} 660 1470 0 0 {name=l151 lab=VTHR}
 C {lab_pin.sym} 660 1440 0 0 {name=l152 lab=VSS}
 T {both halves weak at ss, still under 2 ns} 680 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MRTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1410 0 0 {name=l153 lab=x}
 C {lab_pin.sym} 940 1440 0 0 {name=l154 lab=RTHB}
-C {lab_pin.sym} 980 1470 0 0 {name=l155 lab=VTH}
+C {lab_pin.sym} 980 1470 0 0 {name=l155 lab=VTHR}
 C {lab_pin.sym} 980 1440 0 0 {name=l156 lab=VDD}
 T {as MRTN} 1000 1480 0 0 0.2 0.2 {}
+T {C_f input plate} 1280 1360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1440 0 0 {name=MSY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1410 0 0 {name=l301 lab=y}
+C {lab_pin.sym} 1260 1440 0 0 {name=l302 lab=YIN}
+C {lab_pin.sym} 1300 1470 0 0 {name=l303 lab=IN}
+C {lab_pin.sym} 1300 1440 0 0 {name=l304 lab=VSS}
+T {minimum width, its channel charge stays on C_f at each reattach} 1320 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1440 0 0 {name=MSC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1410 0 0 {name=l305 lab=y}
+C {lab_pin.sym} 1580 1440 0 0 {name=l306 lab=YCM}
+C {lab_pin.sym} 1620 1470 0 0 {name=l307 lab=vcm}
+C {lab_pin.sym} 1620 1440 0 0 {name=l308 lab=VSS}
+T {clears C_f to V_CM - VTHR, 50 ns for 48 fF} 1640 1480 0 0 0.2 0.2 {}
 T {T-switch} -40 1600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 0 {name=l157 lab=IN}
@@ -452,3 +468,7 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2880 0 0 {name=CWV model=cparasitic C=5f spicep
 C {lab_pin.sym} 1600 2850 0 0 {name=l267 lab=vcm}
 C {lab_pin.sym} 1600 2910 0 0 {name=l268 lab=VSS}
 T {V_CM line} 1640 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 2880 0 0 {name=CWY model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1920 2850 0 0 {name=l309 lab=y}
+C {lab_pin.sym} 1920 2910 0 0 {name=l310 lab=VSS}
+T {C_f input plate} 1960 2920 0 0 0.2 0.2 {}

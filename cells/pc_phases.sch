@@ -22,6 +22,9 @@ C {opin.sym} -600 -620 0 0 {name=p15 lab=FB}
 C {opin.sym} -600 -600 0 0 {name=p16 lab=FBB}
 C {opin.sym} -600 -580 0 0 {name=p17 lab=PDS}
 C {opin.sym} -600 -560 0 0 {name=p18 lab=DEC}
+C {ipin.sym} -600 -540 0 0 {name=p19 lab=RESTORE}
+C {opin.sym} -600 -520 0 0 {name=p20 lab=YIN}
+C {opin.sym} -600 -500 0 0 {name=p21 lab=YCM}
 T {Switch-control phases} -600 -1000 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=CLK}
@@ -206,11 +209,12 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 1600 0 0 {name=x11 VDD=VDD VSS=VSS pref
 C {lab_pin.sym} -60 1580 0 0 {name=l114 lab=FRST}
 C {lab_pin.sym} -60 1620 0 0 {name=l115 lab=CK}
 C {lab_pin.sym} 60 1600 0 0 {name=l116 lab=rug_n}
-T {RUG = FRST and CLK} -40 1640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 1600 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 260 1600 0 0 {name=l117 lab=rug_n}
-C {lab_pin.sym} 340 1600 0 0 {name=l118 lab=RUG}
-T {RUG driver} 260 1640 0 0 0.2 0.2 {}
+T {reset half of a reset period} -40 1640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 300 1600 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 240 1580 0 0 {name=l117 lab=rug_n}
+C {lab_pin.sym} 240 1620 0 0 {name=l201 lab=RESTORE}
+C {lab_pin.sym} 360 1600 0 0 {name=l118 lab=RUG}
+T {RUG: unity gain in restore periods only} 260 1640 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 1600 0 0 {name=x13 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 560 1600 0 0 {name=l119 lab=RUG}
 C {lab_pin.sym} 640 1600 0 0 {name=l120 lab=RUGB}
@@ -229,8 +233,8 @@ C {lab_pin.sym} 320 2050 0 0 {name=l128 lab=VSS}
 T {RTH closes with RUG} 340 2030 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 1900 0 0 {name=x14 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 560 1900 0 0 {name=l129 lab=rth_ramp}
-C {lab_pin.sym} 640 1900 0 0 {name=l130 lab=RTH}
-T {RTH = RUG with a late fall} 560 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 1900 0 0 {name=l130 lab=rth_restore}
+T {RUG with a late fall} 560 1940 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 1900 0 0 {name=x15 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 860 1900 0 0 {name=l131 lab=RTH}
 C {lab_pin.sym} 940 1900 0 0 {name=l132 lab=RTHB}
@@ -238,20 +242,20 @@ T {RTH complement} 860 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2300 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2270 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 320 2330 0 0 {name=l134 lab=fb_ramp}
-C {lab_pin.sym} 280 2300 0 0 {name=l135 lab=RTH}
+C {lab_pin.sym} 280 2300 0 0 {name=l135 lab=rth_restore}
 C {lab_pin.sym} 320 2300 0 0 {name=l136 lab=VDD}
 T {FB closes 1.3 ns or more after RTH opens} 340 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2450 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2420 0 0 {name=l137 lab=fb_ramp}
 C {lab_pin.sym} 320 2480 0 0 {name=l138 lab=VSS}
-C {lab_pin.sym} 280 2450 0 0 {name=l139 lab=RTH}
+C {lab_pin.sym} 280 2450 0 0 {name=l139 lab=rth_restore}
 C {lab_pin.sym} 320 2450 0 0 {name=l140 lab=VSS}
 T {fb_ramp falls with RTH} 340 2430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 700 2300 0 0 {name=x16 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 640 2280 0 0 {name=l141 lab=FRST}
+C {lab_pin.sym} 640 2280 0 0 {name=l141 lab=restoring}
 C {lab_pin.sym} 640 2320 0 0 {name=l142 lab=fb_ramp}
 C {lab_pin.sym} 760 2300 0 0 {name=l143 lab=FB}
-T {FB opens with FRST, half a period before RTH closes} 660 2340 0 0 0.2 0.2 {}
+T {FB opens for the restore periods, half a period before RUG closes} 660 2340 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 2300 0 0 {name=x17 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 960 2300 0 0 {name=l144 lab=FB}
 C {lab_pin.sym} 1040 2300 0 0 {name=l145 lab=FBB}
@@ -342,3 +346,53 @@ C {sg13g2_pr/cap_cmim.sym} 900 3700 0 0 {name=C25 model=cap_cmim w=10u l=10u m=1
 C {lab_pin.sym} 900 3670 0 0 {name=l189 lab=start_ramp}
 C {lab_pin.sym} 900 3730 0 0 {name=l190 lab=VSS}
 T {10 um square, about 0.15 pF: with M12 sets the PDS length, inside the 50 ns reset} 920 3690 0 0 0.2 0.2 {}
+T {Frame start: y detached, C_f cleared to V_CM - VTHR with VINT held on VTHR} 1200 1480 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1300 1600 0 0 {name=x19 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1240 1580 0 0 {name=l202 lab=rug_n}
+C {lab_pin.sym} 1240 1620 0 0 {name=l203 lab=RESTORE}
+C {lab_pin.sym} 1360 1600 0 0 {name=l204 lab=detach}
+T {detach = FRST and CLK outside restore periods} 1260 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=M29 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 0 {name=l205 lab=VDD}
+C {lab_pin.sym} 1620 1630 0 0 {name=l206 lab=detach_ramp}
+C {lab_pin.sym} 1580 1600 0 0 {name=l207 lab=detach}
+C {lab_pin.sym} 1620 1600 0 0 {name=l208 lab=VDD}
+T {as M3, both edges timed by the MIM load} 1640 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1750 0 0 {name=M30 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1720 0 0 {name=l209 lab=detach_ramp}
+C {lab_pin.sym} 1620 1780 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 1580 1750 0 0 {name=l211 lab=detach}
+C {lab_pin.sym} 1620 1750 0 0 {name=l212 lab=VSS}
+T {as M4} 1640 1730 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1900 1600 0 0 {name=x20 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1860 1600 0 0 {name=l213 lab=detach_ramp}
+C {lab_pin.sym} 1940 1600 0 0 {name=l214 lab=detach_late}
+T {detach_late, about 1 ns to 2.5 ns after detach} 1860 1640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1300 1900 0 0 {name=x22 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1240 1880 0 0 {name=l215 lab=detach}
+C {lab_pin.sym} 1240 1920 0 0 {name=l216 lab=detach_late}
+C {lab_pin.sym} 1360 1900 0 0 {name=l217 lab=YIN}
+T {YIN opens with detach, closes after YCM has opened} 1260 1940 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1600 1900 0 0 {name=x21 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1540 1880 0 0 {name=l218 lab=detach}
+C {lab_pin.sym} 1540 1920 0 0 {name=l219 lab=detach_late}
+C {lab_pin.sym} 1660 1900 0 0 {name=l220 lab=YCM}
+T {YCM closes after YIN has opened} 1560 1940 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 1300 2150 0 0 {name=x23 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1240 2130 0 0 {name=l221 lab=rth_restore}
+C {lab_pin.sym} 1240 2170 0 0 {name=l222 lab=detach_late}
+C {lab_pin.sym} 1360 2150 0 0 {name=l223 lab=RTH}
+T {RTH: x on VTHR in either reset, after y has left IN} 1260 2190 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1600 2150 0 0 {name=x24 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1540 2130 0 0 {name=l224 lab=FRST}
+C {lab_pin.sym} 1540 2170 0 0 {name=l225 lab=RESTORE}
+C {lab_pin.sym} 1660 2150 0 0 {name=l226 lab=restoring}
+T {FB stays closed through the detach} 1560 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3450 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 3420 0 0 {name=l227 lab=detach_ramp}
+C {lab_pin.sym} 1200 3480 0 0 {name=l228 lab=VSS}
+T {wire load, 5 fF} 1220 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3700 0 0 {name=C26 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3670 0 0 {name=l229 lab=detach_ramp}
+C {lab_pin.sym} 1200 3730 0 0 {name=l230 lab=VSS}
+T {5 um square, about 38 fF: the gaps between YIN, YCM and RTH} 1220 3690 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ PERIOD_S = 100e-9
 ELECTRON_C = 1.602176634e-19
 BOLTZMANN_J_K = 1.380649e-23
 SHUNT_OHM = 500e6
-VREF_V = 0.31
+VREF_V = 0.298
 
 # Keys that every parameter set must hold, with their units in the name
 KEYS = (
@@ -85,7 +85,7 @@ def frames(parameters, current_a, clocks, rng=None, count=1):
     def normal():
         return rng.standard_normal(count)
 
-    # Frame start: C_f holds the start offset after the reset opens
+    # Frame start: C_f holds the start offset once it has been cleared and reattached
     charge = np.full(count, feedback * p["start_offset_mv"] * 1e-3)
     if noisy:
         charge += feedback * sample_sigma * normal()
@@ -97,8 +97,8 @@ def frames(parameters, current_a, clocks, rng=None, count=1):
     delivered = np.zeros(count)
 
     for k in range(1, clocks):
-        # Integrate from the end of the reset (half a period) or from the last decision
-        span = PERIOD_S * (0.5 if k == 1 else 1.0)
+        # Integrate from the last decision, or from the detach of C_f at the start of period 0
+        span = PERIOD_S
         charge += total_current * span
         if noisy:
             charge += math.sqrt((shot_density + white_density) * span) * normal()
@@ -131,4 +131,4 @@ def frame(parameters, current_a, clocks, rng=None):
 def ideal_count(parameters, current_a, clocks):
     """Photocharge of the counted integration time over the packet."""
     p = check(parameters)
-    return current_a * (clocks - 1.5) * PERIOD_S / (p["qpkt_fc"] * 1e-15)
+    return current_a * (clocks - 1) * PERIOD_S / (p["qpkt_fc"] * 1e-15)

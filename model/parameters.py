@@ -190,7 +190,7 @@ def measure(directory, header=None, netlist=None, temperature_c=None):
 
     # Comparator, frame start and packet
     comparator = run_deck(DECKS / "comparator_trip.sp", directory, header, netlist, COMPARATOR_FIGURES)
-    start = run_deck(DECKS / "frame_start.sp", directory, header, netlist, START_FIGURES)
+    start = run_deck(ROOT / "benches" / "frame_start.sp", directory, header, netlist, START_FIGURES)
     packet = run_deck(packet_deck(), directory, header, netlist, PACKET_FIGURES)
 
     return combine(core, comparator, start, packet, temperature_c)

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from photocounter.linearity import MeasurementError, endpoint_inl, fill_percent
+from photocounter.linearity import MeasurementError, endpoint_inl, endpoint_offset, fill_percent
 
 LINE = re.compile(r"^\s*(count|dumps)_(\d+(?:p\d+)?)na\s*=\s*(\S+)\s*$")
 
@@ -36,7 +36,7 @@ def read_frames(text):
 
 
 def figures(text, inputs, frame_clocks):
-    """inl_counts, fill_pct and dump_count_diff of the frames at the given inputs."""
+    """inl_counts, offset_counts, fill_pct and dump_count_diff of the frames at the given inputs."""
     frames = read_frames(text)
     for current in inputs:
         for kind in ("count", "dumps"):
@@ -45,6 +45,7 @@ def figures(text, inputs, frame_clocks):
     counts = [frames[current]["count"] for current in inputs]
     return {
         "inl_counts": endpoint_inl(inputs, counts),
+        "offset_counts": endpoint_offset(inputs, counts),
         "fill_pct": fill_percent(frames[max(inputs)]["count"], frame_clocks),
         "dump_count_diff": max(abs(frames[c]["dumps"] - frames[c]["count"]) for c in inputs),
     }

@@ -26,6 +26,13 @@ def endpoint_errors(inputs, counts):
     return [errors[current] for current in inputs]
 
 
+def endpoint_offset(inputs, counts):
+    """Count at zero input on the straight line through the lowest and highest input."""
+    endpoint_errors(inputs, counts)
+    (low, count_low), (high, count_high) = min(zip(inputs, counts)), max(zip(inputs, counts))
+    return count_low - low * (count_high - count_low) / (high - low)
+
+
 def endpoint_inl(inputs, counts):
     """Largest count error from the endpoint line, in counts."""
     return max(abs(error) for error in endpoint_errors(inputs, counts))

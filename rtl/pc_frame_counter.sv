@@ -2,11 +2,15 @@
 `timescale 1ns / 1ps
 
 module pc_frame_counter #(
-    // Clocks with FRST held after RST_N rises. IN steps by a few millivolts when the integrator first
-    // closes, and PDB's return after that step is counted if a frame has already begun. In the dark frame
-    // of mismatch sample 1 at tt the return still adds 0.02 packet after 4 clocks and under 0.001 after
-    // 8, so 8 leaves room for the slower corners.
-    parameter int SETTLE_CLOCKS = 8
+    // Clocks with FRST held after RST_N rises. The first RESTORE clocks of them close the integrator in
+    // unity gain, which gives IN its level, and the rest clear C_f as every frame start does, so that the
+    // first frame starts from the integrator's own operating point.
+    parameter int SETTLE_CLOCKS = 8,
+    parameter int SETTLE_RESTORE_CLOCKS = 4,
+    // Clocks with FRST held after a frame that set OVER. The overload leaves IN far below its level, and
+    // the restore clocks (with IN shorted to PDB) bring it back before C_f is cleared.
+    parameter int RECOVER_CLOCKS = 4,
+    parameter int RECOVER_RESTORE_CLOCKS = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,18 +19,25 @@ module pc_frame_counter #(
     output logic [9:0] count,
     output logic       done,
     output logic       over,
-    output logic       frst
+    output logic       frst,
+    output logic       restore
 );
 
   localparam logic [9:0] SettleLast = 10'(SETTLE_CLOCKS - 1);
+  localparam logic [9:0] SettleRestoreLast = 10'(SETTLE_RESTORE_CLOCKS - 1);
+  localparam logic [9:0] RecoverLast = 10'(RECOVER_CLOCKS - 1);
+  localparam logic [9:0] RecoverRestoreLast = 10'(RECOVER_RESTORE_CLOCKS - 1);
 
   logic [9:0] period;
   logic [9:0] fired;
   logic       long_frame;
-  logic       settling;
+  logic       holding;
+  logic       recovering;
 
   wire  [9:0] last = long_frame ? 10'd1023 : 10'd127;
   wire  [9:0] total = fired + {9'd0, dec};
+  wire  [9:0] hold_last = recovering ? RecoverLast : SettleLast;
+  wire  [9:0] restore_last = recovering ? RecoverRestoreLast : SettleRestoreLast;
 
   // Sample DEC on the falling edge, half a period after each decision
   always_ff @(negedge clk or negedge rst_n) begin
@@ -34,15 +45,19 @@ module pc_frame_counter #(
       period     <= '0;
       fired      <= '0;
       long_frame <= 1'b0;
-      settling   <= 1'b1;
+      holding    <= 1'b1;
+      recovering <= 1'b0;
       count      <= '0;
       done       <= 1'b0;
       over       <= 1'b0;
       frst       <= 1'b1;
-    end else if (settling) begin
-      // Keep the integrator in reset, then start the first frame with its own length
-      if (period == SettleLast) begin
-        settling   <= 1'b0;
+      restore    <= 1'b1;
+    end else if (holding) begin
+      // Keep the integrator in reset, then start a frame with its own length
+      done <= 1'b0;
+      if (period == restore_last) restore <= 1'b0;
+      if (period == hold_last) begin
+        holding    <= 1'b0;
         period     <= '0;
         long_frame <= frame_sel;
       end else begin
@@ -61,8 +76,15 @@ module pc_frame_counter #(
         period     <= '0;
         long_frame <= frame_sel;
         frst       <= 1'b1;
+
+        // Recover from an overload before the next frame
+        if (total == last) begin
+          holding    <= 1'b1;
+          recovering <= 1'b1;
+          restore    <= 1'b1;
+        end
       end else begin
-        // Period 0 is the integrator reset, so its decision is not counted
+        // Period 0 clears the integrator, so its decision is not counted
         if (period != 0) fired <= total;
         period <= period + 10'd1;
       end

@@ -12,7 +12,7 @@ from test_model import ideal
 ELECTRON_C = 1.602176634e-19
 PACKET_C = 3.7e-15
 PERIOD_S = 100e-9
-SPAN_S = 1022.5 * PERIOD_S
+SPAN_S = 1023 * PERIOD_S
 
 
 def current_for(packets):
@@ -37,7 +37,8 @@ def test_shot_noise_recovered(packets, where):
     current = current_for(packets)
     expected = math.sqrt(ELECTRON_C * current * SPAN_S) / PACKET_C
     print(f"shot noise alone at the {where} ({current * 1e9:.3f} nA): {expected:.4f} count rms expected")
-    measured = noise.count_noise(ideal(), current, 1024, frames_run=1000, seed=3)
+    # The cup's kT/C is left out at 0 K, so the shot noise stands alone
+    measured = noise.count_noise(ideal(temperature_c=-273.15), current, 1024, frames_run=1000, seed=3)
     print(f"measured {measured:.4f}")
     assert measured == pytest.approx(expected, rel=0.10)
 

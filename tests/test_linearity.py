@@ -2,7 +2,7 @@
 
 import pytest
 
-from photocounter.linearity import MeasurementError, endpoint_errors, endpoint_inl, fill_percent
+from photocounter.linearity import MeasurementError, endpoint_errors, endpoint_inl, endpoint_offset, fill_percent
 
 INPUTS = [1, 4, 8, 16, 31]
 
@@ -17,6 +17,23 @@ def test_known_bow():
     errors = endpoint_errors(INPUTS, [3, 14, 28, 55, 106])
     assert errors == pytest.approx([0.0, 0.7, 0.96667, 0.5, 0.0], abs=1e-4)
     assert endpoint_inl(INPUTS, [3, 14, 28, 55, 106]) == pytest.approx(0.96667, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [INPUTS, INPUTS[::-1], [16, 1, 31, 4, 8]])
+def test_offset_at_zero_input(order):
+    print("line from (1, 3) to (31, 106) meets zero input at 3 - 103/30 = -0.43333")
+    table = dict(zip(INPUTS, [3, 14, 28, 55, 106]))
+    assert endpoint_offset(order, [table[current] for current in order]) == pytest.approx(-0.43333, abs=1e-4)
+    print("line from (1, 4) to (31, 106) meets it at 4 - 102/30 = +0.6")
+    table = dict(zip(INPUTS, [4, 14, 28, 55, 106]))
+    assert endpoint_offset(order, [table[current] for current in order]) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_offset_of_a_garbled_curve_raises():
+    with pytest.raises(MeasurementError):
+        endpoint_offset([1, 4], [3, 14])
+    with pytest.raises(MeasurementError):
+        endpoint_offset(INPUTS, [3, 14, float("nan"), 55, 106])
 
 
 def test_sign_follows_the_count():

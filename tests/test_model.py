@@ -33,20 +33,20 @@ def ideal(**changes):
 
 
 def test_known_count_at_16na():
-    print("16 nA over 128 clocks: 16 nA x 126.5 x 100 ns / 3.7 fC = 54.703, counted as 55")
+    print("16 nA over 128 clocks: 16 nA x 127 x 100 ns / 3.7 fC = 54.919, counted as 55")
     count, unquantised = loop.frame(ideal(), 16e-9, 128)
-    assert unquantised == pytest.approx(54.7027, abs=1e-3)
+    assert unquantised == pytest.approx(54.9189, abs=1e-3)
     assert count == 55
 
 
-def test_integration_starts_half_a_period_in():
-    # 9.98 packets over 126.5 periods would be 10.019 over 127 periods
-    current = 9.98 * PACKET_C / (126.5 * PERIOD_S)
-    print(f"{current * 1e9:.4f} nA over 128 clocks: 10 counts with 126.5 periods, 11 with 127")
+def test_integration_starts_at_period_0():
+    # 10.02 packets over 127 periods would be 9.98 over 126.5 periods
+    current = 10.02 * PACKET_C / (127 * PERIOD_S)
+    print(f"{current * 1e9:.4f} nA over 128 clocks: 11 counts with 127 periods, 10 with 126.5")
     count, unquantised = loop.frame(ideal(), current, 128)
-    assert unquantised == pytest.approx(9.98, abs=1e-6)
-    assert count == 10
-    assert math.ceil(current * 127 * PERIOD_S / PACKET_C) == 11
+    assert unquantised == pytest.approx(10.02, abs=1e-6)
+    assert count == 11
+    assert math.ceil(current * 126.5 * PERIOD_S / PACKET_C) == 10
 
 
 def test_full_scale_saturates():
@@ -61,14 +61,14 @@ def test_dark_frame_counts_nothing():
 
 
 def test_leakage_adds_and_shunt_offset_removes_charge():
-    print("100 pA of leakage out of IN adds 100 pA x 12.65 us / 3.7 fC = 0.3419 count")
+    print("100 pA of leakage out of IN adds 100 pA x 12.7 us / 3.7 fC = 0.3432 count")
     base = loop.frame(ideal(), 8e-9, 128)[1]
     leaky = loop.frame(ideal(leakage_pa=100.0), 8e-9, 128)[1]
-    assert leaky - base == pytest.approx(0.3419, abs=1e-3)
+    assert leaky - base == pytest.approx(0.3432, abs=1e-3)
 
-    print("PDB 50 mV above IN drives 100 pA into IN through 500 Mohm: -0.3419 count")
+    print("PDB 50 mV above IN drives 100 pA into IN through 500 Mohm: -0.3432 count")
     offset = loop.frame(ideal(pdb_in_mv=50.0), 8e-9, 128)[1]
-    assert offset - base == pytest.approx(-0.3419, abs=1e-3)
+    assert offset - base == pytest.approx(-0.3432, abs=1e-3)
 
 
 def test_start_offset_is_charge_on_the_feedback_capacitor():

@@ -3,7 +3,7 @@
 * Bias lines, the circuit of the converter's bias without its start-up
 * The multiplier's reference current follows the corner as it does in the converter. The start-up is
 * left out because a .nodeset holds the operating point on the running state.
-.subckt bias_lines vdd vss vbp vcp vcn vth
+.subckt bias_lines vdd vss vbp vcp vcn vth vthr
 * beta multiplier
 xmirror vn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xdiode vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
@@ -26,8 +26,9 @@ xfeed vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xncasc vcn vcn sn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 xrn sn vss vss rppd w=0.5u l=10.2u m=1 b=10
 * threshold divider
-xrup vdd vth vss rhigh w=0.5u l=21u m=1 b=12
-xrdown vth vss vss rhigh w=0.5u l=21u m=1 b=10
+xrup vdd vth vss rhigh w=0.5u l=22.6u m=1 b=12
+xrhalf vth vthr vss rhigh w=0.5u l=17.8u m=1 b=0
+xrdown vthr vss vss rhigh w=0.5u l=21u m=1 b=10
 * decoupling
 xcbp vbp vdd cap_cmim w=18u l=18u m=1
 xccp vcp vdd cap_cmim w=13u l=13u m=1
@@ -41,6 +42,10 @@ xcth6 vss vth vss vss sg13_lv_nmos w=10u l=10u ng=1 m=1
 xcth7 vss vth vss vss sg13_lv_nmos w=10u l=10u ng=1 m=1
 xcth8 vss vth vss vss sg13_lv_nmos w=10u l=10u ng=1 m=1
 xcth9 vss vth vss vss sg13_lv_nmos w=10u l=10u ng=1 m=1
+xcthr1 vdd vthr vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
+xcthr2 vdd vthr vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
+xcthr3 vss vthr vss vss sg13_lv_nmos w=10u l=10u ng=1 m=1
+xcthr4 vss vthr vss vss sg13_lv_nmos w=10u l=10u ng=1 m=1
 .ends bias_lines
 
 * Comparator input: the comparator's preamplifier, which is all that VINT and VTH see of it

@@ -3,16 +3,29 @@
 * over lines for each frame, read from the pins once DONE has loaded them, and the worst count and
 * worst dump difference over the frames, and keeps frame_counts and frame_overs for the deck.
 * The counter holds FRST for 8 clocks after RST_N rises at 120 ns, so period 0 of the first frame
-* starts at the rising clock edge of 0.9 us.
+* starts at the rising clock edge of 0.9 us. A frame that sets OVER is followed by 4 recovery clocks.
 let first_start = 0.9u
 let frame_length = 12.8u
+let recovery_length = 0.4u
+let half_supply = 0.5*supply_v
+
+* frame starts, each read from the OVER flag of the frame before it
+let frame_starts = vector(frames + 1)*0
+let start = first_start
+let frame = 0
+while frame < frames
+  let frame_starts[frame] = start
+  let loaded = start + 12.79u
+  meas tran over_level find v(over) at=$&loaded
+  let start = start + frame_length + recovery_length*(over_level gt half_supply)
+  let frame = frame + 1
+end
 
 * packets delivered: the charge that each DMP pulse moves from plate B of the cup through the dump
 * switch, in packets, from the change of the plate voltages over the pulse
 * DMP only marks the pulse. A pulse counts where more than half a packet passed, so a dump switch
 * that stays open, an open cup or a missing reference is not counted. Plate A starts to rise a gate
 * delay before DMP does, while plate B floats, so the plates are read 1 ns before DMP rises.
-let half_supply = 0.5*supply_v
 let plates = v(xdut.xmodulator.xcore.pa) - v(xdut.xmodulator.xcore.pb)
 let dump = v(xdut.xmodulator.dmp) gt half_supply
 let points = length(time)
@@ -31,9 +44,17 @@ while pulse <= pulses
   meas tran plates_start find plates at=$&before
   meas tran plates_end find plates at=$&pulse_end
   let charge = (plates_end - plates_start)/reference
-  let place = (pulse_start - first_start)/frame_length
-  let frame = floor(place)
-  let in_frame = (frame ge 0) * (frame lt frames) * ((place - frame)*frame_length ge 100n)
+  let in_frame = 0
+  let candidate = 0
+  while candidate < frames
+    let into = pulse_start - frame_starts[candidate]
+    let inside = (into ge 100n)*(into lt frame_length)
+    if inside
+      let in_frame = 1
+      let frame = candidate
+    end
+    let candidate = candidate + 1
+  end
   if in_frame
     if charge gt 0.5
       let frame_packets[frame] = frame_packets[frame] + 1
@@ -58,7 +79,7 @@ let count_worst = 0
 let dump_diff_worst = 0
 let frame = 0
 while frame < frames
-  let start = first_start + frame*frame_length
+  let start = frame_starts[frame]
   let loaded = start + 12.79u
   let code = 0
   let bit = 9

@@ -3,7 +3,7 @@
 .include $ROOT/benches/common/simulator_options.spice
 
 * packet reference, one value at every corner
-.param vref=0.31
+.param vref=0.298
 
 * supply, clock and reference from the bench
 vsupply supply 0 {vdd}

@@ -1,7 +1,7 @@
 Packet charge and residue inside the converter's modulator
 
 .include $ROOT/benches/common/simulator_options.spice
-.param vref=0.31
+.param vref=0.298
 
 * supply, clock and reference as in the whole-circuit benches
 vsupply supply 0 {vdd}
@@ -11,9 +11,10 @@ rclock clock clk 100
 vreference reference 0 {vref}
 rreference reference vref 50
 
-* frame reset for the first period, released at a falling edge with the counter's output edge
-* No frame ends inside the window and no overload is flagged, so these two lines stay put after it.
+* restore reset for the first period, released at a falling edge with the counter's output edge
+* No frame ends inside the window and no overload is flagged, so these lines stay put after it.
 vframe frst_in 0 pwl(0 {vdd} 150.35n {vdd} 150.5n 0)
+vrestore restore_in 0 pwl(0 {vdd} 150.35n {vdd} 150.5n 0)
 vover over_in 0 0
 
 * photodiode at 12 nA
@@ -27,7 +28,7 @@ rphoto in pdb 500meg
 vphoto in photo 0
 iphoto photo pdb pwl(0 0 10n 0 10.1n 12n)
 
-xdut vdd 0 in pdb vref clk frst_in over_in dec over pc_modulator
+xdut vdd 0 in pdb vref clk frst_in restore_in over_in dec over pc_modulator
 .include $ROOT/spice/photocounter.spice
 
 .tran 0.5n 13.1u 0 2n

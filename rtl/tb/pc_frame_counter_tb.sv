@@ -4,6 +4,9 @@
 module pc_frame_counter_tb;
 
   localparam int SettleClocks = 8;
+  localparam int SettleRestoreClocks = 4;
+  localparam int RecoverClocks = 4;
+  localparam int RecoverRestoreClocks = 2;
   localparam int Seed = 20261224;
   localparam int ReportLimit = 20;
 
@@ -23,6 +26,7 @@ module pc_frame_counter_tb;
   logic       done;
   logic       over;
   logic       frst;
+  logic       restore;
 
   pc_frame_counter dut (
       .clk(clk),
@@ -32,14 +36,16 @@ module pc_frame_counter_tb;
       .count(count),
       .done(done),
       .over(over),
-      .frst(frst)
+      .frst(frst),
+      .restore(restore)
   );
 
   // 10 MHz clock, high in the first half of each period
   always #50 clk = ~clk;
 
   // Reference model
-  int         settle_left;
+  int         hold_left;
+  int         restore_left;
   int         position;
   int         frame_length;
   int         fired;
@@ -47,19 +53,26 @@ module pc_frame_counter_tb;
   logic       model_done;
   logic       model_over;
   logic       model_frst;
+  logic       model_restore;
 
   always @(negedge clk or negedge rst_n) begin
     if (rst_n !== 1'b1) begin
-      settle_left = SettleClocks;
-      position    = 0;
+      hold_left     = SettleClocks;
+      restore_left  = SettleRestoreClocks;
+      model_restore = 1'b1;
+      position      = 0;
       fired       = 0;
       model_count = '0;
       model_done  = 1'b0;
       model_over  = 1'b0;
       model_frst  = 1'b1;
-    end else if (settle_left > 0) begin
-      settle_left--;
-      if (settle_left == 0) frame_length = frame_sel ? 1024 : 128;
+    end else if (hold_left > 0) begin
+      // Settling after reset or recovering after an overload, FRST held throughout
+      model_done = 1'b0;
+      hold_left--;
+      restore_left--;
+      if (restore_left == 0) model_restore = 1'b0;
+      if (hold_left == 0) frame_length = frame_sel ? 1024 : 128;
     end else begin
       // The decision of the first period falls in the integrator reset and is not counted
       if (position > 0 && dec === 1'b1) fired++;
@@ -73,6 +86,11 @@ module pc_frame_counter_tb;
         fired        = 0;
         position     = 0;
         frame_length = frame_sel ? 1024 : 128;
+        if (model_over) begin
+          hold_left     = RecoverClocks;
+          restore_left  = RecoverRestoreClocks;
+          model_restore = 1'b1;
+        end
       end else begin
         position++;
       end
@@ -87,7 +105,8 @@ module pc_frame_counter_tb;
   task automatic fail(string message);
     failures++;
     if (failures <= ReportLimit)
-      $display("FAIL at %0t: %s (COUNT %0d, DONE %b, OVER %b, FRST %b)", $time, message, count, done, over, frst);
+      $display("FAIL at %0t: %s (COUNT %0d, DONE %b, OVER %b, FRST %b, RESTORE %b)", $time, message, count, done,
+               over, frst, restore);
   endtask
 
   // Compare every output with the model just after each clock edge
@@ -99,17 +118,18 @@ module pc_frame_counter_tb;
       if (done !== model_done) fail($sformatf("DONE expected %b", model_done));
       if (over !== model_over) fail($sformatf("OVER expected %b", model_over));
       if (frst !== model_frst) fail($sformatf("FRST expected %b", model_frst));
+      if (restore !== model_restore) fail($sformatf("RESTORE expected %b", model_restore));
     end
   end
 
   // Track unknown outputs once RST_N has been low for one clock
-  logic [12:0] unknown_bits = '0;
-  wire  [12:0] outputs = {count, done, over, frst};
+  logic [13:0] unknown_bits = '0;
+  wire  [13:0] outputs = {count, done, over, frst, restore};
 
   always @(clk) begin
     #2;
     if (armed)
-      for (int bit_index = 0; bit_index < 13; bit_index++)
+      for (int bit_index = 0; bit_index < 14; bit_index++)
         if ($isunknown(outputs[bit_index])) unknown_bits[bit_index] = 1'b1;
   end
 
@@ -132,14 +152,17 @@ module pc_frame_counter_tb;
   int last_done_clock = 0;
   int last_frame_clocks = 0;
   int clock_number = 0;
+  int recovery_before = 0;
 
+  // Count a frame's clocks from the previous DONE, less the recovery clocks that follow an overload
   always @(negedge clk) begin
     clock_number++;
     #4;
     if (armed && done === 1'b1) begin
       frames_done++;
-      last_frame_clocks = clock_number - last_done_clock;
+      last_frame_clocks = clock_number - last_done_clock - recovery_before;
       last_done_clock   = clock_number;
+      recovery_before   = (over === 1'b1) ? RecoverClocks : 0;
     end
   end
 
@@ -159,8 +182,8 @@ module pc_frame_counter_tb;
     case (pattern)
       NONE_FIRED:        dec = 1'b0;
       ALL_FIRED:         dec = 1'b1;
-      ALL_BUT_ONE:       dec = (settle_left > 0 || position != skipped_position);
-      ONLY_RESET_PERIOD: dec = (settle_left == 0 && position == 0);
+      ALL_BUT_ONE:       dec = (hold_left > 0 || position != skipped_position);
+      ONLY_RESET_PERIOD: dec = (hold_left == 0 && position == 0);
       default:           dec = (draw(100) < density);
     endcase
     if (random_frame_sel > 0 && draw(random_frame_sel) == 0) frame_sel = ~frame_sel;

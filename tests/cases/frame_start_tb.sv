@@ -4,6 +4,7 @@
 module frame_start_tb;
 
   localparam int SettleClocks = 8;
+  localparam int SettleRestoreClocks = 4;
   localparam int Frames = 2;
 
   logic       clk = 1'b1;
@@ -14,6 +15,7 @@ module frame_start_tb;
   logic       done;
   logic       over;
   logic       frst;
+  logic       restore;
 
   int falling = 0;
   int failures = 0;
@@ -29,7 +31,8 @@ module frame_start_tb;
       .count(count),
       .done(done),
       .over(over),
-      .frst(frst)
+      .frst(frst),
+      .restore(restore)
   );
 
   // 10 MHz clock, high in the first half of each period as in the decks
@@ -48,16 +51,18 @@ module frame_start_tb;
   task automatic fail(string message);
     failures++;
     if (failures <= 10)
-      $display("FAIL at %0t, falling edge %0d: %s (COUNT %b, DONE %b, OVER %b, FRST %b)", $time, falling, message,
-               count, done, over, frst);
+      $display("FAIL at %0t, falling edge %0d: %s (COUNT %b, DONE %b, OVER %b, FRST %b, RESTORE %b)", $time, falling,
+               message, count, done, over, frst, restore);
   endtask
 
   // Count the falling edges after RST_N rises, and check the outputs just after each
   always @(negedge clk) begin
     if (rst_n === 1'b1) falling++;
     #1;
-    if ((^{count, done, over, frst}) === 1'bx) fail("unknown output");
+    if ((^{count, done, over, frst, restore}) === 1'bx) fail("unknown output");
     if (rst_n === 1'b1 && falling <= SettleClocks && frst !== 1'b1) fail("FRST low in the settling interval");
+    if (rst_n === 1'b1 && restore !== (falling < SettleRestoreClocks))
+      fail($sformatf("RESTORE %b after %0d falling edges", restore, falling));
     if (done === 1'b1) begin
       done_seen++;
       expected = pattern_count(SettleClocks + frame_clocks * (done_seen - 1) + 2,
@@ -79,7 +84,7 @@ module frame_start_tb;
     // Apply the reset for about one clock period, as the decks do
     #1 rst_n = 1'b0;
     #5;
-    if ((^{count, done, over, frst}) === 1'bx) fail("unknown output in reset");
+    if ((^{count, done, over, frst, restore}) === 1'bx) fail("unknown output in reset");
     #114 rst_n = 1'b1;
 
     wait (done_seen == Frames);

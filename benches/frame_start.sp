@@ -1,0 +1,117 @@
+Integrator level at the frame start, in packets under VTH
+
+.param vref=0.298
+
+* supply and bias
+vdd vdd 0 {vdd}
+xbias vdd 0 vbp vcp vcn vth vthr pc_bias
+
+* clock through a kit buffer
+vclock clock 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+xclock clk clock vdd 0 sg13g2_buf_1
+
+* counter outputs after RST_N rises at 120 ns: FRST through the 8 settling clocks and period 0 of the
+* first frame, RESTORE through the first 4 of them, each switched after a falling edge
+vframe frame 0 pwl(0 {vdd} 950.3n {vdd} 950.5n 0)
+xframe frst frame vdd 0 sg13g2_buf_1
+vrestore restoring 0 pwl(0 {vdd} 450.3n {vdd} 450.5n 0)
+xrestore restore restoring vdd 0 sg13g2_buf_1
+
+* core, comparator and phases as at top level
+xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb pds vthr yin ycm
++ pc_core
+xcmp vdd 0 vint vth ck fire pc_comparator
+xphases vdd 0 clk fire frst ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec restore yin ycm
++ pc_phases
+xdecload decn dec vdd 0 sg13g2_inv_1
+
+* packet reference
+vreference reference 0 {vref}
+rreference reference vref 50
+
+* photodiode on the real PDB, dark but for 4 fC from 1505 ns to 1545 ns
+* VINT is read 5 periods into the frame, once PDB has returned from the frame start. The charge then
+* lifts VINT about one packet, so the decision at 1.6 us fires and its packet gives the step.
+cpd in pdb 5p
+rpd in pdb 500meg
+iph in pdb pwl(0 0 1505n 0 1505.1n 100n 1545n 100n 1545.1n 0)
+
+.include $ROOT/benches/common/simulator_options.spice
+.tran 0.5n 1.71u 0 2n
+
+.control
+save v(vint) v(vth) v(vthr) v(dmp) v(vdd)
+run
+
+* levels after the frame start has settled, and at the decision after the dump
+meas tran vint_start find v(vint) at=1495n
+meas tran vth_start find v(vth) at=1495n
+meas tran vthr_start find v(vthr) at=1495n
+meas tran vint_dumped find v(vint) at=1699n
+meas tran dmp_dump find v(dmp) at=1630n
+meas tran dmp_idle find v(dmp) at=1699n
+meas tran supply find v(vdd) at=1u
+let found = 0
+if length(vint_start) > 0
+  if length(vth_start) > 0
+    if length(vint_dumped) > 0
+      if length(dmp_idle) > 0
+        let found = 1
+      end
+    end
+  end
+end
+if found < 1
+  echo "error: the run did not reach 1.7 us"
+  quit 1
+end
+
+* one dump at 1.6 us, else the step is not one packet
+if dmp_dump < 0.5*supply
+  echo "error: no dump after the decision at 1.6 us"
+  quit 1
+end
+if dmp_idle > 0.5*supply
+  echo "error: DMP still high at 1.7 us"
+  quit 1
+end
+let start_level = vint_start - vth_start
+let reset_level_mv = 1000*(vthr_start - vth_start)
+echo "reset_level_mv = $&reset_level_mv"
+set start_level = "$&start_level"
+set dumped_level = "$&vint_dumped"
+let half_supply = 0.5*supply
+set half_supply = "$&half_supply"
+
+* run again with the reference at 0 V, so the same dump carries no packet
+* The difference of the two runs at the next decision is the packet's step, free of the slow tail
+* that the 4 fC still leaves on VINT there. Figures of the first run pass to the second as variables,
+* because each run has its own plot.
+alter vreference dc=0
+run
+meas tran vint_empty find v(vint) at=1699n
+meas tran dmp_empty find v(dmp) at=1630n
+let found = 0
+if length(vint_empty) > 0
+  if length(dmp_empty) > 0
+    let found = 1
+  end
+end
+if found < 1
+  echo "error: the run without a packet did not reach 1.7 us"
+  quit 1
+end
+if dmp_empty < $half_supply
+  echo "error: no dump at 1.6 us in the run without a packet"
+  quit 1
+end
+
+let start_offset_mv = 1000*$start_level
+let step_mv = 1000*(vint_empty - $dumped_level)
+let start_packets = -start_offset_mv/step_mv
+echo "start_offset_mv = $&start_offset_mv"
+echo "step_mv = $&step_mv"
+echo "start_packets = $&start_packets"
+rusage time
+.endc
+.end
