@@ -5,7 +5,8 @@
 # writes build/layout/pc_core.gds (or $LAYOUT_DIR/pc_core.gds). Nothing it writes is committed.
 #
 # Floor plan, top to bottom: the PMOS loads and cascodes, the NMOS cascodes, the input devices, the
-# input sinks with the reset, FB and RTH switches, the four cup switches, then the capacitors. Each
+# input sinks with the reset, FB and RTH switches, the four cup switches and C_f's two input-plate
+# switches, then the capacitors. Each
 # transistor row has a wiring channel below it for its sources, drains and guard ring (Metal2 down to
 # a Metal3 track) and one above it for its gates (Metal2 up to a Metal3 track). A net with tracks in
 # more than one place is joined by one Metal4 column: VINT and x among their own leads, every other
@@ -25,11 +26,18 @@
 # other nets, the plates ran beside each other and beside IN and x across the whole core, and the
 # wiring between pa and pb (11.5 fF) nearly doubled the packet.
 #
+# C_f's input plate (y) has one track, the lowest of the capacitor channel, where IN's track was. Its
+# switches MSY (to IN) and MSC (to vcm) sit beside the cup switches above CF3, with y on the two
+# stripes that face each other, and their y leads go straight down on Metal2 to that track. y is kept
+# off the V_CM lines and VINT as IN is. The gate lines YIN and YCM leave upwards into the short gate
+# tracks above the cup switches, away from y, IN, pa and pb, because their edges couple charge into
+# the integrator.
+#
 # Matching: the V_CM and PDB replica units (MV*, MP*) sit in the middle of the input device's units in
 # each of the four stacked rows, so that they share the input stack's centroid (first-cut review C3).
 # The four C_f units and the C_cup unit are one row of equal cap_cmim units with dummies, in the order
 # D CF CF D CUP D CF CF D, so that C_f and C_cup share their centroid. The dummies on both sides of the
-# cup keep IN's top plates away from pb and x's bottom plates away from pa, and give every active unit
+# cup keep y's top plates away from pb and x's bottom plates away from pa, and give every active unit
 # the same kind of neighbour on one side at least.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -81,8 +89,8 @@ set rows {
     {MT2   nmos 0.5 0.13 1 mid    VINT RUG}
     {MFBN  nmos 1 0.13 1 x        VINT FB}
     {MFBP  pmos 1 0.13 1 x        VINT FBB}
-    {MRTN  nmos 1 0.13 1 x        VTH  RTH}
-    {MRTP  pmos 1 0.13 1 x        VTH  RTHB}
+    {MRTN  nmos 1 0.13 1 x        VTHR RTH}
+    {MRTP  pmos 1 0.13 1 x        VTHR RTHB}
     {MS    nmos 8 0.13 1 IN       PDB  PDS}
     {MVF   nmos 1 1    1 VDD      vcm  vcm_top}
     {MVS   nmos 3 1    1 vcm      VSS  vcm}
@@ -92,26 +100,30 @@ set rows {
     {MB1   nmos 0.5 0.13 1 pb     vcm  CMB}
     {MA1   nmos 0.5 0.13 1 VSS    pa   P1}
     {MA2   nmos 0.5 0.13 1 pa     VREF P2}
+    {MSY   nmos 0.5 0.13 1 IN     y    YIN}
+    {MSC   nmos 0.5 0.13 1 y      vcm  YCM}
   }
 }
 # The cup switches' drain and source are swapped where that puts each plate's two drains on the
-# stripes that face each other (LVS does not tell them apart).
+# stripes that face each other (LVS does not tell them apart), and MSY and MSC face y the same way.
 
 # capacitor: name side(um) top-plate bottom-plate
 set caps {
   {DL   2.78 VSS     VSS}
-  {CF1  2.78 IN      x}
-  {CF2  2.78 IN      x}
+  {CF1  2.78 y       x}
+  {CF2  2.78 y       x}
   {DCL  2.78 VSS     VSS}
   {CCUP 2.78 pb      pa}
   {DCR  2.78 VSS     VSS}
-  {CF3  2.78 IN      x}
-  {CF4  2.78 IN      x}
+  {CF3  2.78 y       x}
+  {CF4  2.78 y       x}
   {DR   2.78 VSS     VSS}
   {CVZ  20   vcm_top VSS}
 }
-set ports {VDD VSS IN PDB VREF VTH VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS}
+set ports {VDD VSS IN PDB VREF VTH VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS VTHR YIN YCM}
 set plates {pa pb}
+# C_f's input plate has only the capacitors' track, which its switches' drains reach directly
+set direct {y}
 set cupname CCUP
 
 # ---------------------------------------------------------------- drawing helpers
@@ -150,11 +162,14 @@ proc ring_w {l nf} { return [expr {1.02 + $nf * ($l + 0.38)}] }
 proc body {type} { return [expr {$type eq "pmos" ? "VDD" : "VSS"}] }
 
 # Pairs of nets whose tracks or columns must not be neighbours: a moving net beside the summing node
-# or the cup's common-mode lines, or the output beside the summing node.
+# or the cup's common-mode lines, the output beside the summing node, or the gate line of a y switch
+# beside y or IN.
 set clashes {
   {IN vcm} {IN vcm_top} {PDB vcm} {PDB vcm_top}
   {x vcm} {x vcm_top} {x IN} {x PDB}
   {VINT vcm} {VINT vcm_top} {VINT IN} {VINT PDB}
+  {y vcm} {y vcm_top} {y VINT}
+  {YIN y} {YIN IN} {YCM y} {YCM IN}
 }
 proc clash {a b} {
   foreach pair $::clashes {
@@ -201,14 +216,14 @@ foreach row $rows {
     set d [lunion $d [list $dn $sn [body $type]]]
     set u [lunion $u [list $gn]]
   }
-  lappend down [lfilter $d $plates]; lappend up $u
+  lappend down [lfilter $d [concat $plates $direct]]; lappend up $u
 }
 set capnets {}
 foreach c $caps { set capnets [lunion $capnets [lrange $c 2 3]] }
 set capnets [lfilter $capnets $plates]
 # Capacitor channel, from the capacitors up ("-" is a free track). x's track has a free track on
 # each side, and vcm_top's track, which starts at the V_CM decoupling unit, does not run beside it.
-set order {IN VSS vcm_top - x -}
+set order {y VSS vcm_top - x -}
 set capnets [concat $order [lfilter $capnets $order]]
 lset down end [lunion {VSS IN VREF} [lindex $down end]]
 
@@ -288,7 +303,8 @@ foreach c $caps {
 # ---------------------------------------------------------------- transistors
 # The cup switches start 4.26 um left of the cup's centre line: with 1.2 um between rings that puts
 # pb's drains at -3.24 um and -1.02 um and pa's at +2.22 um and +4.44 um from it, so each strap stays
-# clear of the other plate's lead and of the neighbouring units' leads (+-5.18 um).
+# clear of the other plate's lead and of the neighbouring units' leads (+-5.18 um). MSY and MSC follow
+# at the same spacing, which puts y's drains at +7.80 um and +9.90 um, 3.36 um from pa's nearest.
 set right 0
 set last [expr {$nrows - 1}]
 array set strap {}
@@ -321,7 +337,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         lappend strap($net) $xs
         set strapy $ystrap
       } else {
-        lead $net $xs $ymid [expr {$r + 1}] hi m2
+        lead $net $xs $ymid [expr {$r + 1}] [expr {$net in $direct ? "lo" : "hi"}] m2
       }
     }
     # guard ring, from its left side down to channel r+1
@@ -498,6 +514,18 @@ foreach net [lsort [array names reach]] {
     port make
   }
 }
+
+# VTH reaches no device since RTH switches to VTHR. Its port is a labelled Metal3 stub in line with
+# the VTHR track, past that track's end, so that the core keeps its outline.
+lassign [lindex $reach(VTHR) 0] xr k grp
+set yt $track($k,$grp,VTHR)
+set xs [lsort -real [lmap rch $reach(VTHR) {lindex $rch 0}]]
+set x1 [expr {max([lindex $xs end], [lindex $xs 0] + 1.0) + 0.7}]
+rect m3 $x1 [expr {$yt - 0.1}] [expr {$x1 + 1.0}] [expr {$yt + 0.1}]
+box [g [expr {$x1 + 0.8}]]um [g [expr {$yt - 0.1}]]um [g [expr {$x1 + 1.0}]]um [g [expr {$yt + 0.1}]]um
+label VTH c metal3
+port make
+set reach(VTH) [list $x1 $k $grp]
 foreach net $ports { if {![info exists reach($net)]} { error "port $net is not drawn" } }
 
 # print the track and column order when LAYOUT_DEBUG is set
