@@ -4,11 +4,13 @@ import collections
 import sys
 
 PLATES = ("pa", "pb")
-NETS = ("x", "VINT", "IN", "vcm")
+NETS = ("x", "VINT", "IN", "vcm", "y")
 PAIRS = (
     ("x", "vcm"), ("x", "vcm_top"), ("x", "IN"),
     ("VINT", "vcm"), ("VINT", "vcm_top"), ("VINT", "IN"),
     ("IN", "vcm"), ("IN", "vcm_top"),
+    ("y", "IN"), ("y", "x"), ("y", "pa"), ("y", "pb"), ("y", "VINT"), ("y", "VSS"), ("y", "vcm"),
+    ("YIN", "y"), ("YIN", "IN"), ("YCM", "y"), ("YCM", "IN"),
 )
 
 
@@ -54,19 +56,19 @@ def largest(couplings, net, count):
 
 def net_tables(runs, count):
     # totals and largest couplings of each net, then the pairs that move V_CM or load the output
-    for label, couplings in runs:
-        missing = [net for net in NETS if not total(couplings, net)]
-        if missing:
-            sys.exit(f"cup_wiring: no wiring on {', '.join(missing)} in the {label} netlist")
+    label, couplings = runs[-1]
+    missing = [net for net in NETS if not total(couplings, net)]
+    if missing:
+        sys.exit(f"cup_wiring: no wiring on {', '.join(missing)} in the {label} netlist")
     labels = [label for label, _ in runs]
     rows = ["| Net | " + " | ".join(f"Total, {label} (fF)" for label in labels) + " |", "|---|" + "---|" * len(runs)]
     for net in NETS:
-        cells = " | ".join(f"{total(couplings, net):.1f}" for _, couplings in runs)
+        cells = " | ".join(f"{total(couplings, net):.1f}" if total(couplings, net) else "none" for _, couplings in runs)
         rows.append(f"| {net} | {cells} |")
     rows += ["", "| Net | " + " | ".join(f"Largest couplings, {label} (fF)" for label in labels) + " |",
              "|---|" + "---|" * len(runs)]
     for net in NETS:
-        cells = " | ".join(largest(couplings, net, count) for _, couplings in runs)
+        cells = " | ".join(largest(couplings, net, count) or "none" for _, couplings in runs)
         rows.append(f"| {net} | {cells} |")
     rows += ["", "| Pair | " + " | ".join(f"{label} (fF)" for label in labels) + " |", "|---|" + "---|" * len(runs)]
     for first, second in PAIRS:
@@ -77,7 +79,7 @@ def net_tables(runs, count):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Wiring capacitance of the cup's plates and of x, VINT, IN and vcm in an extracted pc_core")
+    parser = argparse.ArgumentParser(description="Wiring capacitance of the cup's plates and of x, VINT, IN, vcm and y in an extracted pc_core")
     parser.add_argument("netlist", nargs="?", default="build/extracted/pc_core.spice")
     parser.add_argument("--before", help="extracted netlist of an earlier layout, printed beside this one")
     parser.add_argument("--largest", type=int, default=5, help="couplings listed for each net")

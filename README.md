@@ -95,17 +95,18 @@ crossings of the ranges are in doc/crossings.md.
 ![pc_core as drawn](doc/pc_core_layout.png)
 
 pc_core as layout/pc_core.tcl draws it (picture made by `make plots`). From the top: the PMOS loads and
-cascodes, the NMOS cascodes, the input devices, the input sinks, the switch row (the reset T-switch,
-the FB and RTH switches and, straight above the cup, its four switches), then the capacitor row
-(D CF CF D CUP D CF CF D, where D is a dummy unit) and the V_CM decoupling capacitor. The V_CM and PDB
-replica units sit in the middle of the input device's units in each stacked row. Each transistor row
-has a wiring channel below it for drains, sources and guard ring, and one above it for gates. The cup's
-plates have no tracks, only a short strap and one lead each, with VSS between the leads, so the wiring
-between them is 0.33 fF against the cup's 12 fF. x and VINT have their Metal4 columns among their own
-leads, and the other nets join their tracks in columns on the right. doc/core_wiring.md gives the
-extracted wiring of the cup's plates and of the output node, before and after the redraw. Every
-whole-circuit and block row that holds pc_core simulates its extraction, and signoff/pc_core.toml
-judges the core alone (DRC, LVS, the loop's phase margin and the packet per dump).
+cascodes, the NMOS cascodes, the input devices, the input sinks, the switch row (the reset T-switch, the
+FB and RTH switches and, straight above the cup, its four switches and the two switches of C_f's input
+plate y), then the capacitor row (D CF CF D CUP D CF CF D, where D is a dummy unit) and the V_CM
+decoupling capacitor. The V_CM and PDB replica units sit in the middle of the input device's units in
+each stacked row. Each transistor row has a wiring channel below it for drains, sources and guard ring,
+and one above it for gates. The cup's plates have no tracks, only a short strap and one lead each, with
+VSS between the leads, so the wiring between them is 0.33 fF against the cup's 12 fF. x and VINT have
+their Metal4 columns among their own leads, y has one track in the capacitor channel, and the other nets
+join their tracks in columns on the right. doc/core_wiring.md gives the extracted wiring of the cup's
+plates, of y and of the output node, before and after the redraw. Every whole-circuit and block row that
+holds pc_core simulates its extraction, and signoff/pc_core.toml judges the core alone (DRC, LVS, the
+loop's phase margin and the packet per dump).
 
 ## Ports
 
