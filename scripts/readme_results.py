@@ -12,21 +12,54 @@ import tomllib
 from datetime import date
 from pathlib import Path
 
-ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) =(?: (\S.*))?$")
 BEGIN = "<!-- results: written by scripts/readme_results.py -->"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+# ngspice's echo prints 1.24E-06 where print and meas print 1.240000e-06. A meas result pads its name
+# and puts two spaces after the '=', so only echo and print lines are figure lines.
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) =(?: (\S.*))?$")
 BLOCK_BENCHES = ["packet", "comparator", "integrator_loop", "bias_startup", "phases"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 END = "<!-- end of results -->"
 SHEET_BEGIN = "<!-- characteristics: written by scripts/readme_results.py -->"
 SHEET_END = "<!-- end of characteristics -->"
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)", re.M)
-TRANSFER = re.compile(r"^(count|model_count_1024|model_count)_([0-9.]+)(na|pa) = ([0-9.]+)\s*$")
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+TRANSFER = re.compile(r"^(count|model_count_1024|model_count)_([0-9.]+)(na|pa)$")
 TRANSFER_BENCHES = {
     "frame128": {"count": ("transistors", 128)},
     "model_agreement": {"model_count": ("model", 128)},
     "model_sweep": {"model_count_1024": ("model", 1024)},
 }
+
+
+class FigureError(ValueError):
+    """A log line that has the shape of a figure but no number after its '='."""
+
+
+def checked_number(value, log, line_number, line):
+    """The printed value, once it reads as one number in either exponent form."""
+    if value is None or not NUMBER.fullmatch(value):
+        raise FigureError(f"{log}, line {line_number}: no number in the figure line '{line}'")
+    return value
+
+
+def read_figures(log):
+    """Every figure that a bench's log prints as 'name = number', as (name, value as printed) in order."""
+    figures = []
+    for line_number, line in enumerate(Path(log).read_text(errors="replace").splitlines(), 1):
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.append((match[1], checked_number(match[2], log, line_number, line.strip())))
+    return figures
+
+
+def analysis_seconds(log):
+    """The analysis time that rusage printed in a log, or None where it printed none."""
+    for line_number, line in enumerate(Path(log).read_text(errors="replace").splitlines(), 1):
+        match = ANALYSIS_TIME.match(line.strip())
+        if match:
+            return float(checked_number(match[1], log, line_number, line.strip()))
+    return None
 
 
 def holds_cell(deck, cell):
@@ -62,14 +95,30 @@ def transfer_points(source):
     logs = sorted((source / "spec").glob("*/*/run.log")) + sorted((source / "spec").glob("*/*/command.log"))
     for log in logs:
         bench, corner = log.parent.parent.name, log.parent.name
-        for line in log.read_text(errors="replace").splitlines():
-            match = TRANSFER.match(line.strip())
-            if match and match[1] in TRANSFER_BENCHES.get(bench, {}):
+        if bench not in TRANSFER_BENCHES:
+            continue
+        for name, value in read_figures(log):
+            match = TRANSFER.match(name)
+            if match and match[1] in TRANSFER_BENCHES[bench]:
                 kind, clocks = TRANSFER_BENCHES[bench][match[1]]
                 current_na = float(match[2]) * (1e-3 if match[3] == "pa" else 1.0)
                 rows.append({"source": kind, "corner": corner, "clocks": clocks,
-                             "input_na": f"{current_na:g}", "count": match[4]})
+                             "input_na": f"{current_na:g}", "count": f"{float(value):g}"})
     return rows
+
+
+def block_columns(source):
+    """For each block bench, every figure that it printed, corner by corner."""
+    benches = {}
+    for name in BLOCK_BENCHES:
+        columns = benches.setdefault(name, {})
+        for corner in CORNERS:
+            log = source / "spec" / name / corner / "run.log"
+            if not log.is_file():
+                raise FileNotFoundError(f"{log} is missing")
+            for figure, value in read_figures(log):
+                columns.setdefault(figure, {})[corner] = value
+    return benches
 
 
 def mark_extracted(table, rows):
@@ -100,16 +149,25 @@ def main():
             print(f"readme_results: {path} is missing; run signoff first", file=sys.stderr)
             return 1
 
+    # read every log before anything is written
+    try:
+        points = transfer_points(source)
+        benches = block_columns(source)
+        run_logs = sorted((source / "spec").glob("*/*/run.log"))
+        seconds = {log: analysis_seconds(log) for log in run_logs}
+    except (FigureError, FileNotFoundError) as error:
+        print(f"readme_results: {error}", file=sys.stderr)
+        return 1
+    if not points:
+        print(f"readme_results: no transfer points under {source}", file=sys.stderr)
+        return 1
+
     # keep the run's record
     record = Path("runs") / args.run
     record.mkdir(parents=True, exist_ok=True)
     for path in (table, values):
         shutil.copy(path, record / path.name)
     shutil.copy(core_table, record / f"{args.core}_table.md")
-    points = transfer_points(source)
-    if not points:
-        print(f"readme_results: no transfer points under {source}", file=sys.stderr)
-        return 1
     with open(record / "transfer.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=["source", "corner", "clocks", "input_na", "count"])
         writer.writeheader()
@@ -189,17 +247,7 @@ def main():
         + ", ".join(name for name in BLOCK_BENCHES if name in holders)
         + f" simulate the extracted {args.core}; the other block benches hold schematic cells only.",
     ]
-    for name in BLOCK_BENCHES:
-        columns = {}
-        for corner in CORNERS:
-            log = source / "spec" / name / corner / "run.log"
-            if not log.is_file():
-                print(f"readme_results: {log} is missing", file=sys.stderr)
-                return 1
-            for line in log.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    columns.setdefault(match[1], {})[corner] = match[2]
+    for name, columns in benches.items():
         lines += ["", f"## {name}", "", "| Figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
         lines += [f"| {figure} | " + " | ".join(values.get(c, "") for c in CORNERS) + " |" for figure, values in columns.items()]
     # add the simulation time of every run, as ngspice's own rusage line in the run's log reports it
@@ -207,9 +255,8 @@ def main():
               "Analysis time of each run in that sign-off run, from the 'Total analysis time' line that the deck",
               "prints with rusage, with the runs sharing 8 cores. A run whose log has no such line says so.", "",
               "| Bench | Run | Minutes |", "|---|---|---|"]
-    for log in sorted((source / "spec").glob("*/*/run.log")):
-        match = ANALYSIS_TIME.search(log.read_text(errors="replace"))
-        minutes = f"{float(match[1]) / 60:.1f}" if match else "not recorded"
+    for log in run_logs:
+        minutes = f"{seconds[log] / 60:.1f}" if seconds[log] is not None else "not recorded"
         lines.append(f"| {log.parent.parent.name} | {log.parent.name} | {minutes} |")
     Path("doc/block_figures.md").write_text("\n".join(lines) + "\n")
     print("readme_results: doc/block_figures.md written")
