@@ -12,7 +12,7 @@ xcomparator vdd 0 vint vth comparator_input
 
 * core with the photodiode on the real PDB
 * The start switch (PDS) stays open, as in every frame that does not follow an overload.
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb 0 vthr vdd 0 pc_core
+xcore vdd 0 in pdb vref vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb 0 vthr vdd 0 pc_core
 vreference reference 0 {vref}
 rreference reference vref 50
 * Step the current on after the operating point, because the shunt alone would carry it there.

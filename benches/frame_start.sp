@@ -18,7 +18,7 @@ vrestore restoring 0 pwl(0 {vdd} 450.3n {vdd} 450.5n 0)
 xrestore restore restoring vdd 0 sg13g2_buf_1
 
 * core, comparator and phases as at top level
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb pds vthr yin ycm
+xcore vdd 0 in pdb vref vbp vcp vcn vint p1 p2 dmp cmb rug rugb rth rthb fb fbb pds vthr yin ycm
 + pc_core
 xcmp vdd 0 vint vth ck fire pc_comparator
 xphases vdd 0 clk fire frst ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec restore yin ycm

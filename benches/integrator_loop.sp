@@ -9,7 +9,7 @@ xbias vdd 0 vbp vcp vcn vth vthr pc_bias
 
 * integrator in the integrate state
 * FB is held open inside the cell and an identical gate outside closes the loop, so the probe can sit in series.
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vthr vdd 0 pc_core
+xcore vdd 0 in pdb vref vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vthr vdd 0 pc_core
 vref vref 0 {vref}
 
 * photodiode on the real PDB
@@ -37,7 +37,7 @@ lservo servo in 1e15
 
 * copy of the OTA for transconductance and output conductance at the same point, on a bias cell of its own
 xbiasgm vdd 0 vbpgm vcpgm vcngm vthgm vthrgm pc_bias
-xgm vdd 0 ingm pdbgm vref vthgm vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vthrgm vdd 0 pc_core
+xgm vdd 0 ingm pdbgm vref vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vthrgm vdd 0 pc_core
 egm ingm0 0 in 0 1
 vgm ingm ingm0 0
 eout vintgm0 0 vint 0 1

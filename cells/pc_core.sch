@@ -9,7 +9,6 @@ C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=IN}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=PDB}
 C {ipin.sym} -400 -520 0 0 {name=p5 lab=VREF}
-C {ipin.sym} -400 -500 0 0 {name=p6 lab=VTH}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=VCP}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=VCN}

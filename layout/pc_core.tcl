@@ -120,7 +120,7 @@ set caps {
   {DR   2.78 VSS     VSS}
   {CVZ  20   vcm_top VSS}
 }
-set ports {VDD VSS IN PDB VREF VTH VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS VTHR YIN YCM}
+set ports {VDD VSS IN PDB VREF VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS VTHR YIN YCM}
 set plates {pa pb}
 # C_f's input plate has only the capacitors' track, which its switches' drains reach directly
 set direct {y}
@@ -515,17 +515,6 @@ foreach net [lsort [array names reach]] {
   }
 }
 
-# VTH reaches no device since RTH switches to VTHR. Its port is a labelled Metal3 stub in line with
-# the VTHR track, past that track's end, so that the core keeps its outline.
-lassign [lindex $reach(VTHR) 0] xr k grp
-set yt $track($k,$grp,VTHR)
-set xs [lsort -real [lmap rch $reach(VTHR) {lindex $rch 0}]]
-set x1 [expr {max([lindex $xs end], [lindex $xs 0] + 1.0) + 0.7}]
-rect m3 $x1 [expr {$yt - 0.1}] [expr {$x1 + 1.0}] [expr {$yt + 0.1}]
-box [g [expr {$x1 + 0.8}]]um [g [expr {$yt - 0.1}]]um [g [expr {$x1 + 1.0}]]um [g [expr {$yt + 0.1}]]um
-label VTH c metal3
-port make
-set reach(VTH) [list $x1 $k $grp]
 foreach net $ports { if {![info exists reach($net)]} { error "port $net is not drawn" } }
 
 # print the track and column order when LAYOUT_DEBUG is set

@@ -5,7 +5,7 @@
 
 * analog blocks
 xbias VDD VSS VBP VCP VCN VTH VTHR pc_bias
-xcore VDD VSS IN PDB VREF VTH VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS VTHR YIN YCM
+xcore VDD VSS IN PDB VREF VBP VCP VCN VINT P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS VTHR YIN YCM
 + pc_core
 xcomparator VDD VSS VINT VTH CK FIRE pc_comparator
 xphases VDD VSS CLK FIRE FRST CK P1 P2 DMP CMB RUG RUGB RTH RTHB FB FBB PDS_PULSE DEC RESTORE YIN YCM

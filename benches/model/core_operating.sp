@@ -8,7 +8,7 @@ xbias vdd 0 vbp vcp vcn vth vthr pc_bias
 
 * integrator in the integrate state, every switch at its integrate level
 * FB is held open inside the cell and an identical gate outside closes the loop.
-xcore vdd 0 in pdb vref vth vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vthr vdd 0 pc_core
+xcore vdd 0 in pdb vref vbp vcp vcn vint vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vthr vdd 0 pc_core
 vref vref 0 {vref}
 xfbn vint vdd xcore.x 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xfbp vint 0 xcore.x vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -31,7 +31,7 @@ lservo servo in 1e15
 
 * copy of the OTA for transconductance and output conductance at the same point
 xbiasgm vdd 0 vbpgm vcpgm vcngm vthgm vthrgm pc_bias
-xgm vdd 0 ingm pdbgm vref vthgm vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vthrgm vdd 0 pc_core
+xgm vdd 0 ingm pdbgm vref vbpgm vcpgm vcngm vintgm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vthrgm vdd 0 pc_core
 egm ingm0 0 in 0 1
 vgm ingm ingm0 0
 eout vintgm0 0 vint 0 1

@@ -39,8 +39,6 @@ IN. Where the channel has no other net to put between them, a VSS track is added
 columns on the right are ordered by the same rule. IN and PDB may be neighbours, because their
 coupling is in parallel with the photodiode's 5 pF, and y may lie beside IN or x.
 
-VTH reaches no device of the core since RTH switches to VTHR. Its port is a labelled Metal3 stub,
-1 um long, in line with the VTHR track and past its end.
 
 ## Extracted wiring of pa and pb
 

@@ -263,10 +263,9 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
 - The same ordering took IN to vcm from 22.1 fF to 3.2 fF and x to vcm_top from 9.5 fF to none. IN to
   PDB rose from 7 fF to 23 fF, which sits in parallel with the photodiode's 5 pF.
 - When the RTH switches moved from VTH to VTHR, VTH reached no device of the core any more, and LVS
-  stopped at "the port VTH has no label on a drawn shape of the top cell". VTH's port is now a labelled
-  Metal3 stub, 1 um long, in line with the VTHR track. A first stub right of the columns widened the
-  core to 9764 um2, so it was moved inside the outline. The core is 9603 um2, 1.12 um taller than
-  before for the two gate tracks of YIN and YCM (`signoff run signoff/pc_core.toml`, 2026-12-25).
+  stopped at "the port VTH has no label on a drawn shape of the top cell". A labelled Metal3 stub got
+  LVS through, but a port that reaches nothing has no place in the cell, so VTH was taken out of
+  pc_core's ports. The core is 1.12 um taller than before for the two gate tracks of YIN and YCM.
 
 ## Frame start at ff_hot
 
