@@ -4,7 +4,7 @@ Whole converter in the dark, one 128-clock frame
 * no photocurrent, the shunt and junction stay
 iphoto in pdb 0
 
-.tran 0.5n 13.7u 0 2n
+.tran 0.5n 14.9u 0 2n
 
 .control
 save v(supply) v(vref) v(in) v(pdb) v(xdut.xmodulator.vint) v(xdut.xmodulator.dmp) v(xdut.xmodulator.xcore.pa) v(xdut.xmodulator.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)
@@ -24,8 +24,8 @@ echo "vint_end_mv = $&vint_end_mv"
 * the photodiode's voltage, PDB less IN, early and late in the frame: its change times the 5 pF junction
 * is charge that the converter counts, and its sign sets the shunt current's
 let pdb_in = v(pdb) - v(in)
-meas tran pdb_in_early avg pdb_in from=1.1u to=1.3u
-meas tran pdb_in_late avg pdb_in from=13.4u to=13.6u
+meas tran pdb_in_early avg pdb_in from=2.3u to=2.5u
+meas tran pdb_in_late avg pdb_in from=14.6u to=14.8u
 let pdb_in_early_mv = 1000*pdb_in_early
 let pdb_in_late_mv = 1000*pdb_in_late
 echo "pdb_in_early_mv = $&pdb_in_early_mv"

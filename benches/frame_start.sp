@@ -10,9 +10,10 @@ xbias vdd 0 vbp vcp vcn vth vthr pc_bias
 vclock clock 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 xclock clk clock vdd 0 sg13g2_buf_1
 
-* counter outputs after RST_N rises at 120 ns: FRST through the 8 settling clocks and period 0 of the
-* first frame, RESTORE through the first 4 of them, each switched after a falling edge
-vframe frame 0 pwl(0 {vdd} 950.3n {vdd} 950.5n 0)
+* counter outputs after RST_N rises at 120 ns, each switched after a falling edge: RESTORE through the
+* first 4 settling clocks, FRST through those and two more, which clear C_f, and again in period 0
+* of the first frame at 2.1 us
+vframe frame 0 pwl(0 {vdd} 650.3n {vdd} 650.5n 0 2050.3n 0 2050.5n {vdd} 2150.3n {vdd} 2150.5n 0)
 xframe frst frame vdd 0 sg13g2_buf_1
 vrestore restoring 0 pwl(0 {vdd} 450.3n {vdd} 450.5n 0)
 xrestore restore restoring vdd 0 sg13g2_buf_1
@@ -29,27 +30,27 @@ xdecload decn dec vdd 0 sg13g2_inv_1
 vreference reference 0 {vref}
 rreference reference vref 50
 
-* photodiode on the real PDB, dark but for 4 fC from 1505 ns to 1545 ns
-* VINT is read 5 periods into the frame, once PDB has returned from the frame start. The charge then
-* lifts VINT about one packet, so the decision at 1.6 us fires and its packet gives the step.
+* photodiode on the real PDB, dark but for 8 fC from 2705 ns to 2745 ns
+* VINT is read 6 periods into the frame, once PDB has returned from the frame start. The charge then
+* lifts VINT about two packets, so the decision at 2.8 us fires and its packet gives the step.
 cpd in pdb 5p
 rpd in pdb 500meg
-iph in pdb pwl(0 0 1505n 0 1505.1n 100n 1545n 100n 1545.1n 0)
+iph in pdb pwl(0 0 2705n 0 2705.1n 200n 2745n 200n 2745.1n 0)
 
 .include $ROOT/benches/common/simulator_options.spice
-.tran 0.5n 1.71u 0 2n
+.tran 0.5n 2.91u 0 2n
 
 .control
 save v(vint) v(vth) v(vthr) v(dmp) v(vdd)
 run
 
 * levels after the frame start has settled, and at the decision after the dump
-meas tran vint_start find v(vint) at=1495n
-meas tran vth_start find v(vth) at=1495n
-meas tran vthr_start find v(vthr) at=1495n
-meas tran vint_dumped find v(vint) at=1699n
-meas tran dmp_dump find v(dmp) at=1630n
-meas tran dmp_idle find v(dmp) at=1699n
+meas tran vint_start find v(vint) at=2695n
+meas tran vth_start find v(vth) at=2695n
+meas tran vthr_start find v(vthr) at=2695n
+meas tran vint_dumped find v(vint) at=2899n
+meas tran dmp_dump find v(dmp) at=2830n
+meas tran dmp_idle find v(dmp) at=2899n
 meas tran supply find v(vdd) at=1u
 let found = 0
 if length(vint_start) > 0
@@ -62,17 +63,17 @@ if length(vint_start) > 0
   end
 end
 if found < 1
-  echo "error: the run did not reach 1.7 us"
+  echo "error: the run did not reach 2.9 us"
   quit 1
 end
 
-* one dump at 1.6 us, else the step is not one packet
+* one dump at 2.8 us, else the step is not one packet
 if dmp_dump < 0.5*supply
-  echo "error: no dump after the decision at 1.6 us"
+  echo "error: no dump after the decision at 2.8 us"
   quit 1
 end
 if dmp_idle > 0.5*supply
-  echo "error: DMP still high at 1.7 us"
+  echo "error: DMP still high at 2.9 us"
   quit 1
 end
 let start_level = vint_start - vth_start
@@ -85,12 +86,12 @@ set half_supply = "$&half_supply"
 
 * run again with the reference at 0 V, so the same dump carries no packet
 * The difference of the two runs at the next decision is the packet's step, free of the slow tail
-* that the 4 fC still leaves on VINT there. Figures of the first run pass to the second as variables,
+* that the 8 fC still leaves on VINT there. Figures of the first run pass to the second as variables,
 * because each run has its own plot.
 alter vreference dc=0
 run
-meas tran vint_empty find v(vint) at=1699n
-meas tran dmp_empty find v(dmp) at=1630n
+meas tran vint_empty find v(vint) at=2899n
+meas tran dmp_empty find v(dmp) at=2830n
 let found = 0
 if length(vint_empty) > 0
   if length(dmp_empty) > 0
@@ -98,11 +99,11 @@ if length(vint_empty) > 0
   end
 end
 if found < 1
-  echo "error: the run without a packet did not reach 1.7 us"
+  echo "error: the run without a packet did not reach 2.9 us"
   quit 1
 end
 if dmp_empty < $half_supply
-  echo "error: no dump at 1.6 us in the run without a packet"
+  echo "error: no dump at 2.8 us in the run without a packet"
   quit 1
 end
 

@@ -2,10 +2,11 @@ Whole converter after an overload, two 100 nA frames, then two 10 nA frames
 .include $ROOT/benches/common/whole_circuit.spice
 
 * photocurrent above full scale, then a steady 10 nA from the recovery clocks after the second frame
-* It starts from zero, because a current in the operating point would flow through the 500 Mohm shunt.
-iphoto in pdb pwl(0 0 10n 0 10.1n 100n 27u 100n 27.005u 10n)
+* The frames start at 2.1 us, 15.7 us (after 8 recovery clocks), 29.3 us and 42.1 us. The current
+* starts from zero, because a current in the operating point would flow through the 500 Mohm shunt.
+iphoto in pdb pwl(0 0 10n 0 10.1n 100n 28.6u 100n 28.605u 10n)
 
-.tran 0.5n 52.95u 0 2n
+.tran 0.5n 54.95u 0 2n
 
 .control
 save v(supply) v(vref) v(xdut.xmodulator.vint) v(xdut.xmodulator.dmp) v(xdut.xmodulator.xcore.pa) v(xdut.xmodulator.xcore.pb) v(over) v(count9) v(count8) v(count7) v(count6) v(count5)

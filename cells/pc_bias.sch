@@ -140,18 +140,18 @@ C {lab_pin.sym} 120 820 0 0 {name=l83 lab=SN}
 C {lab_pin.sym} 120 880 0 0 {name=l84 lab=VSS}
 T {11 segments, M15 source near 0.2 V} 150 830 0 0 0.2 0.2 {}
 T {VTH divider} 600 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 700 450 0 0 {name=R5 w=0.5u l=22.6u model=rhigh body=VSS spiceprefix=X b=12 m=1}
+C {sg13g2_pr/rhigh.sym} 700 450 0 0 {name=R5 w=0.5u l=22.2u model=rhigh body=VSS spiceprefix=X b=12 m=1}
 C {lab_pin.sym} 700 420 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 700 480 0 0 {name=l86 lab=VTH}
-T {13 segments of 22.6 um against 249 um below, VTH = 0.458 VDD, 0.8 uA} 730 430 0 0 0.2 0.2 {}
+T {13 segments of 22.2 um against 245 um below, VTH = 0.458 VDD, 0.8 uA} 730 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 650 0 0 {name=R6 w=0.5u l=21u model=rhigh body=VSS spiceprefix=X b=10 m=1}
 C {lab_pin.sym} 700 620 0 0 {name=l87 lab=VTHR}
 C {lab_pin.sym} 700 680 0 0 {name=l88 lab=VSS}
 T {11 segments of 21 um} 730 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 550 0 0 {name=R6A w=0.5u l=17.8u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 550 0 0 {name=R6A w=0.5u l=13.5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 520 0 0 {name=l331 lab=VTH}
 C {lab_pin.sym} 1000 580 0 0 {name=l332 lab=VTHR}
-T {VTHR = VTH - 0.031 VDD: VINT settles half a packet under VTH} 1030 530 0 0 0.2 0.2 {}
+T {VTHR = VTH - 0.025 VDD: VINT settles about half a packet under VTH} 1030 530 0 0 0.2 0.2 {}
 T {Decoupling} 1500 -860 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -700 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -730 0 0 {name=l89 lab=VBP}

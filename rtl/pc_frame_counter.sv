@@ -2,15 +2,17 @@
 `timescale 1ns / 1ps
 
 module pc_frame_counter #(
-    // Clocks with FRST held after RST_N rises. The first RESTORE clocks of them close the integrator in
-    // unity gain, which gives IN its level, and the rest clear C_f as every frame start does, so that the
-    // first frame starts from the integrator's own operating point.
-    parameter int SETTLE_CLOCKS = 8,
+    // Clocks before the first frame after RST_N rises. The first RESTORE clocks close the integrator in
+    // unity gain, which gives IN its level. The next two clear C_f as every frame start does, the first
+    // from the restore level and the second from near VTHR, and the loop then runs uncounted for
+    // 1.4 us, so that PDB has returned from them and the first frame starts as every later frame does.
+    parameter int SETTLE_CLOCKS = 20,
     parameter int SETTLE_RESTORE_CLOCKS = 4,
-    // Clocks with FRST held after a frame that set OVER. The overload leaves IN far below its level, and
-    // the restore clocks (with IN shorted to PDB) bring it back before C_f is cleared.
-    parameter int RECOVER_CLOCKS = 4,
-    parameter int RECOVER_RESTORE_CLOCKS = 2
+    // Clocks after a frame that set OVER, in the same order. The overload leaves IN far below its
+    // level, and the restore clocks (with IN shorted to PDB) bring it back.
+    parameter int RECOVER_CLOCKS = 8,
+    parameter int RECOVER_RESTORE_CLOCKS = 2,
+    parameter int CLEAR_CLOCKS = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -53,13 +55,15 @@ module pc_frame_counter #(
       frst       <= 1'b1;
       restore    <= 1'b1;
     end else if (holding) begin
-      // Keep the integrator in reset, then start a frame with its own length
+      // Restore, clear C_f twice and let the loop run, then start a frame with its own length
       done <= 1'b0;
       if (period == restore_last) restore <= 1'b0;
+      if (period == restore_last + 10'(CLEAR_CLOCKS)) frst <= 1'b0;
       if (period == hold_last) begin
         holding    <= 1'b0;
         period     <= '0;
         long_frame <= frame_sel;
+        frst       <= 1'b1;
       end else begin
         period <= period + 10'd1;
       end

@@ -20,7 +20,7 @@ def bench(tmp_path_factory):
     return image
 
 
-# The settling interval is 8 clocks, and DEC is high in every third period
+# The settling interval is 20 clocks, and DEC is high in every third period
 @pytest.mark.parametrize("frame_sel, clocks, counts", [(0, 128, [42, 43]), (1, 1024, [341, 341])])
 def test_first_frame_after_reset(bench, frame_sel, clocks, counts):
     print(f"frame counter, FRAME_SEL held at {frame_sel} through reset")
@@ -31,4 +31,4 @@ def test_first_frame_after_reset(bench, frame_sel, clocks, counts):
     assert "FAIL" not in run.stdout
     assert "PASS" in run.stdout.splitlines()
     frames = [tuple(map(int, match)) for match in DONE.findall(run.stdout)]
-    assert frames == [(8 + clocks, counts[0], 0), (8 + 2 * clocks, counts[1], 0)]
+    assert frames == [(20 + clocks, counts[0], 0), (20 + 2 * clocks, counts[1], 0)]

@@ -26,8 +26,8 @@ xfeed vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xncasc vcn vcn sn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 xrn sn vss vss rppd w=0.5u l=10.2u m=1 b=10
 * threshold divider
-xrup vdd vth vss rhigh w=0.5u l=22.6u m=1 b=12
-xrhalf vth vthr vss rhigh w=0.5u l=17.8u m=1 b=0
+xrup vdd vth vss rhigh w=0.5u l=22.2u m=1 b=12
+xrhalf vth vthr vss rhigh w=0.5u l=13.5u m=1 b=0
 xrdown vthr vss vss rhigh w=0.5u l=21u m=1 b=10
 * decoupling
 xcbp vbp vdd cap_cmim w=18u l=18u m=1

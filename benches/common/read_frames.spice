@@ -2,11 +2,12 @@
 * Expects the vectors inputs (nA of each frame), frames and supply_v. Prints count, dumps, vint_end and
 * over lines for each frame, read from the pins once DONE has loaded them, and the worst count and
 * worst dump difference over the frames, and keeps frame_counts and frame_overs for the deck.
-* The counter holds FRST for 8 clocks after RST_N rises at 120 ns, so period 0 of the first frame
-* starts at the rising clock edge of 0.9 us. A frame that sets OVER is followed by 4 recovery clocks.
-let first_start = 0.9u
+* The counter settles the integrator for 20 clocks after RST_N rises at 120 ns, so period 0 of the
+* first frame starts at the rising clock edge of 2.1 us. A frame that sets OVER is followed by 8
+* recovery clocks.
+let first_start = 2.1u
 let frame_length = 12.8u
-let recovery_length = 0.4u
+let recovery_length = 0.8u
 let half_supply = 0.5*supply_v
 
 * frame starts, each read from the OVER flag of the frame before it

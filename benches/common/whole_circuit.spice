@@ -14,7 +14,7 @@ vreference reference 0 {vref}
 rreference reference vref 50
 
 * counter reset for the first 120 ns, as a user applies it, and 128-clock frames
-* The counter keeps the integrator in reset for 8 more clocks, so the first frame starts at 0.9 us.
+* The counter takes 20 more clocks to settle the integrator, so the first frame starts at 2.1 us.
 vreset reset 0 pwl(0 0 120n 0 120.5n {vdd})
 rreset reset rst_n 1k
 rframe_sel frame_sel 0 1k

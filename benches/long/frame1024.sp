@@ -8,7 +8,7 @@ iphoto in pdb pwl(0 0 10n 0 10.1n {iin*1n})
 * FRAME_SEL held high against the bench's pull-down, so the first frame after reset is 1024 clocks
 vframe_high frame_sel 0 {vdd}
 
-.tran 0.5n 103.4u 0 2n
+.tran 0.5n 104.6u 0 2n
 
 .control
 save v(supply) v(xdut.xmodulator.vint) v(over) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4)
@@ -16,19 +16,19 @@ save v(supply) v(xdut.xmodulator.vint) v(over) v(count9) v(count8) v(count7) v(c
 run
 
 * stop unless the run reached its end
-meas tran supply_v find v(supply) at=103.35u
+meas tran supply_v find v(supply) at=104.55u
 let finished = 0
 if length(supply_v) > 0
   let finished = 1
 end
 if finished < 1
-  echo "transient did not reach 103.35 us"
+  echo "transient did not reach 104.55 us"
   quit 1
 end
 
-* read COUNT once the frame from 0.9 us to 103.3 us has loaded it
+* read COUNT once the frame from 2.1 us to 104.5 us has loaded it
 let half_supply = 0.5*supply_v
-let loaded = 0.9u + 102.39u
+let loaded = 2.1u + 102.39u
 let code = 0
 let bit = 9
 while bit >= 0

@@ -3,10 +3,11 @@
 
 module pc_frame_counter_tb;
 
-  localparam int SettleClocks = 8;
+  localparam int SettleClocks = 20;
   localparam int SettleRestoreClocks = 4;
-  localparam int RecoverClocks = 4;
+  localparam int RecoverClocks = 8;
   localparam int RecoverRestoreClocks = 2;
+  localparam int ClearClocks = 2;
   localparam int Seed = 20261224;
   localparam int ReportLimit = 20;
 
@@ -67,12 +68,17 @@ module pc_frame_counter_tb;
       model_over  = 1'b0;
       model_frst  = 1'b1;
     end else if (hold_left > 0) begin
-      // Settling after reset or recovering after an overload, FRST held throughout
+      // Settling after reset or recovering after an overload: restore periods, two periods that clear
+      // C_f, then uncounted periods with FRST low, and FRST again for the first period of the frame
       model_done = 1'b0;
       hold_left--;
       restore_left--;
       if (restore_left == 0) model_restore = 1'b0;
-      if (hold_left == 0) frame_length = frame_sel ? 1024 : 128;
+      if (restore_left == -ClearClocks) model_frst = 1'b0;
+      if (hold_left == 0) begin
+        frame_length = frame_sel ? 1024 : 128;
+        model_frst   = 1'b1;
+      end
     end else begin
       // The decision of the first period falls in the integrator reset and is not counted
       if (position > 0 && dec === 1'b1) fired++;

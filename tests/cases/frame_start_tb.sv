@@ -3,8 +3,9 @@
 
 module frame_start_tb;
 
-  localparam int SettleClocks = 8;
+  localparam int SettleClocks = 20;
   localparam int SettleRestoreClocks = 4;
+  localparam int ClearClocks = 2;
   localparam int Frames = 2;
 
   logic       clk = 1'b1;
@@ -60,7 +61,11 @@ module frame_start_tb;
     if (rst_n === 1'b1) falling++;
     #1;
     if ((^{count, done, over, frst, restore}) === 1'bx) fail("unknown output");
-    if (rst_n === 1'b1 && falling <= SettleClocks && frst !== 1'b1) fail("FRST low in the settling interval");
+    if (rst_n === 1'b1 && falling < SettleRestoreClocks + ClearClocks && frst !== 1'b1)
+      fail("FRST low in a restore or clearing period");
+    if (rst_n === 1'b1 && falling >= SettleRestoreClocks + ClearClocks && falling < SettleClocks && frst !== 1'b0)
+      fail("FRST high in the uncounted frame");
+    if (rst_n === 1'b1 && falling == SettleClocks && frst !== 1'b1) fail("FRST low at the first frame start");
     if (rst_n === 1'b1 && restore !== (falling < SettleRestoreClocks))
       fail($sformatf("RESTORE %b after %0d falling edges", restore, falling));
     if (done === 1'b1) begin
