@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COUNTER := build/rtl/pc_frame_counter.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout plots frames frame1024 test pytest signoff clean
+.PHONY: all netlist rtl layout plots frames frame1024 crossings test pytest signoff clean
 
 all: frames
 
@@ -46,6 +46,16 @@ frames: netlist rtl layout
 frame1024: netlist rtl layout
 	signoff sim benches/long/frame1024.toml frame1024 --corner tt --at iin=1,4,8,16,31 -j 5 --out build/frame1024
 	python3 scripts/frame1024.py build/frame1024
+
+# The converter's benches at the three crossings of the ranges, one thread a run (outside CI; about
+# three hours of one core), then the dark frame's ten mismatch samples at the crossing where the frame
+# starts lowest, given by CROSSING_SAMPLES
+CROSSINGS := ff_hot_lowv,ss_bcs,ff_wcs
+CROSSING_SAMPLES ?= ss_bcs
+CROSSING_BENCHES := frame_start frame128 dark128 overload packet integrator_loop comparator phases bias_startup
+crossings: netlist rtl layout
+	signoff sim benches/long/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+	signoff sim benches/long/crossings.toml dark128 --corner $(CROSSING_SAMPLES) --samples 10 -j 6 --out build/crossings_mismatch
 
 test: pytest signoff
 

@@ -31,6 +31,13 @@ let pdb_in_late_mv = 1000*pdb_in_late
 echo "pdb_in_early_mv = $&pdb_in_early_mv"
 echo "pdb_in_late_mv = $&pdb_in_late_mv"
 
+* input offset current in the dark: the drift of VINT over the frame on the drawn C_f (48.2 fF)
+* A positive current flows out of IN, as the photocurrent does, and raises VINT.
+meas tran vint_early find v(xdut.xmodulator.vint) at=2.7u
+meas tran vint_late find v(xdut.xmodulator.vint) at=14.7u
+let offset_current_pa = 1e12*48.2e-15*(vint_late - vint_early)/12u
+echo "offset_current_pa = $&offset_current_pa"
+
 * report the analysis time for the run record
 rusage time
 .endc
