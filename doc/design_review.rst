@@ -56,9 +56,11 @@ that made them.
      - The reset opens at T/2 of period 0 and the last counted decision is at (N - 1) T, so charge is
        integrated over (N - 1.5) T. A model on (N - 1) T counts one high at full scale.
      - erodes margin
-     - Budgets and the model use (N - 1.5) T.
-     - model_agreement and a known-answer model test (model not built yet)
-     - open, model not built
+     - Budgets and the model use (N - 1.5) T. Since the frame start detaches C_f rather than
+       resetting it (E1), the photocharge of period 0 is kept and the window is (N - 1) T.
+     - model_agreement and a known-answer model test whose count differs by one between the two
+       windows (tests/test_model.py)
+     - Fixed. The test and the model use (N - 1) T.
    * - R6
      - With the comparator referenced to V_CM, its kickback pulls V_CM down just as plate B leaves it,
        so every packet is about 3% short.
@@ -311,10 +313,9 @@ dc84658). Its findings are below in the same form.
        in the dark after the counter's 8 reset periods, gives 71 mV at tt, 39 mV at ss_cold and
        290 mV at ff_hot (model_sweep, extracted core), about four packets at ff_hot.
      - erodes margin
-     - None yet. The charge is the same in every frame, so it is an offset that the endpoint line
-       removes; a repair changes the core's reset.
-     - core_packet (scratch copies with inner nodes written out); frame128 inl_counts at ff_hot
-     - Open, listed in signoff/pending.
+     - Superseded by E1 below, which repairs it.
+     - frame_start bench and its rows
+     - Fixed (E1).
 
 
 Loop model and logic
@@ -368,3 +369,106 @@ in the same form.
        and loads no co-simulation.
      - model_sweep at every corner
      - Fixed (the run named in the README).
+
+
+Bottom of the range
+-------------------
+
+The extracted converter (commit b95d5e0) was read again as a design review. Its findings E1 to E7 are
+below in the same form, with two found while they were repaired (E12, E13). E8 to E11 concern the
+comparator, the bias and the phases, and go with the drawing of those cells. "Run" names where the
+status was seen; the sign-off figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - Each frame started up to four packets under VTH at ff_hot (290 mV, 71 mV at tt), because the
+       unity-gain reset left IN at a level that the integrating loop then moved, and 5 pF times that
+       move went onto C_f. Every input under about 0.7 nA read as dark at ff_hot, and 1 nA read 1
+       instead of about 3.7. No row saw it.
+     - misses the bottom of the range
+     - At each frame start C_f's input plate is detached from IN and cleared to V_CM - VTHR while RTH
+       holds VINT on VTHR, half a packet's step under VTH (a tap of the VTH divider), so the OTA never
+       leaves its integrate bias and the loop holds IN where it was. The unity-gain reset is kept for
+       restore periods after reset and after an overload, each followed by two clears and uncounted
+       periods. pc_core's layout, DRC and LVS follow.
+     - frame_start bench: frame_start_level (0.25 to 0.75 packet, every corner) and
+       frame_start_level_mismatch (ten samples at tt); zero_input_offset (frame128 offset_counts,
+       at most 1 count); phases gap_y_ns and gap_detach_rth_ns
+     - Fixed. On the present core both start rows failed: -1.07 packets at tt and -4.4 at ff_hot.
+       Now 0.46 (tt), 0.41 (ss_cold) and 0.60 (ff_hot) packet, 0.39 to 0.58 in the ten samples
+       (signoff sim, extracted core, commit 62cf4e2). The offset at zero input was -2.6 counts at
+       ff_hot (run signoff-2026-12-24-ci6); it is +0.57 at tt (signoff sim, extracted core).
+   * - E2
+     - The fill at 31 nA was 80.31 % at tt, 2.3 points inside the 78 % floor, and about 71 % at ff_wcs.
+     - erodes margin
+     - VREF 0.298 V (was 0.31 V), and the (N - 1) T window of E1, put the typical fill near the middle
+       of 83 % to 86 %.
+     - frame128 fill_pct at every corner and at the crossings (doc/crossings.md)
+     - 84.25 % at tt (signoff sim, extracted core); the corners and crossings in the README and
+       doc/crossings.md.
+   * - E3
+     - The first 10 nA frame after two 100 nA frames read 2 counts high at ss_cold, cause not traced.
+     - misses a project row
+     - Traced (design notes, Overload recovery): PDB was still returning from the IN-to-PDB short when
+       the reset opened, and pushed 7.8 fC through the photodiode into the frame. After an OVER frame
+       the counter now holds 8 recovery clocks, and the next frame starts with E1's clear of C_f.
+     - overload recovery_counts at every corner and crossing
+     - Fixed. 0 counts at tt (schematic and extracted core) and at ss_cold (schematic).
+   * - E4
+     - The packet residue (3.7 % to 4.1 %) was put down to gm1, but it is largest where gm1 is largest.
+     - erodes margin
+     - None. Cause shown (design notes, Packet residue): with PDB held stiff the residue rose to
+       4.3 %, because the full 5 pF then slows the loop; in the converter 73 % of it is the photodiode's
+       charge that PDB's replica returns over several periods. It delays charge and loses none, and the
+       model carries it.
+     - packet residue_pct; model_sweep
+     - Open as a missed plan budget (1 %), restated in signoff/pending.
+   * - E5
+     - The datasheet said a one-point dark calibration removes the offset, and that PDB's offset keeps
+       the dark count at 0. A negative offset reads 0 in the dark, and the dark count came from the
+       negative frame start.
+     - false statement
+     - The datasheet gives the offset at zero input at each corner, a two-point calibration, and the
+       input offset current measured in the dark with its sign (dark128 offset_current_pa).
+     - doc/datasheet.md, Input offset
+     - Fixed (the run named in the datasheet).
+   * - E6
+     - scripts/readme_results.py dropped figures with an upper-case exponent without an error.
+     - false figure
+     - Both exponent forms are read, and a figure line that does not parse stops the script.
+     - tests/test_readme_results.py
+     - Fixed.
+   * - E7
+     - The crossings had not been run on the present circuit.
+     - erodes verification
+     - benches/long/crossings.toml and `make crossings` run nine benches at the three crossings, one
+       thread a run, and dark128's ten samples at one crossing.
+     - doc/crossings.md
+     - See doc/crossings.md.
+   * - E12
+     - Found while E1 was built: with 8 settling clocks the first frame after reset started up to
+       17 mV higher than later frames in the mismatch run, because PDB and VTHR were still returning
+       from the restore periods.
+     - erodes margin
+     - 20 settling clocks: 4 restore, 2 clears of C_f and 14 uncounted periods of the running loop.
+     - frame_start (first frame after reset), its mismatch row
+     - Fixed. The first frame starts within 3 mV of the second in ten samples at tt (scratch copies
+       with two frames, extracted core).
+   * - E13
+     - Found while E4 was traced: P2 falls about 0.1 ns before DMP opens, so the charge that MA2's
+       channel leaves on plate A (about 0.27 fC, 7 % of a packet) reaches IN through the dump switch.
+     - erodes margin
+     - None yet. The charge is the same in every dump and is inside the measured packet; the order of
+       P2 and DMP goes with the redesign of pc_phases.
+     - packet qpkt_fc
+     - Open, listed in signoff/pending.
+

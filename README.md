@@ -18,7 +18,7 @@ simulation through ngspice's d_cosim with Icarus Verilog.
                 |
  photodiode  [ 5 pF || 500 Mohm || Iph ]                 VTH
                 |                                         |
- IN  -----------+------- summing node ------+----[ C_f, reset to VTH - V_IN ]----+
+ IN  -----------+------- summing node ------+----[ C_f, cleared to V_CM - VTHR ]-+
                 |                           |                                    |
                 |                    [ cascoded CS OTA ] --- VINT ---------------+--> [ latched comparator + SR latch ] -- FIRE
                 |                                                                                                        |
@@ -27,7 +27,7 @@ simulation through ngspice's d_cosim with Icarus Verilog.
  CLK ---------------------------------------------------------------------------------------------+        | FRST
  RST_N, FRAME_SEL --> [ frame counter (RTL) ] <-- DEC                                                       |
                        |  COUNT[9:0], DONE, OVER ------------------------------------------------------------+
-        [ beta-multiplier bias with start-up ] --> VBP, VCP, VCN, VTH
+        [ beta-multiplier bias with start-up ] --> VBP, VCP, VCN, VTH, VTHR
 ```
 
 ## Results
@@ -115,7 +115,7 @@ loop's phase margin and the packet per dump).
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | IN | analog in | Photodiode cathode, the integrator's summing node |
 | PDB | analog out | Photodiode anode return, held at IN's level so that the 500 Mohm shunt sees about 0 V |
-| VREF | analog in | Packet reference, 0.31 V from the bench, one value at every corner |
+| VREF | analog in | Packet reference, 0.298 V from the bench, one value at every corner |
 | CLK | digital in | 10 MHz clock |
 | RST_N | digital in | Asynchronous reset of the frame counter, active low |
 | FRAME_SEL | digital in | 0 selects 128 clocks, 1 selects 1024 clocks, taken at the start of each frame |
@@ -130,28 +130,30 @@ its answer into DEC about 5 ns later. DEC alone steers plate B of the cup onto t
 onto V_CM (CMB) while plate A rises from VSS to VREF (P2), so every counted decision is a delivered
 packet. The frame counter samples DEC at the falling edge of CLK.
 
-A frame is N periods (N = 128 or 1024). In the first half of period 0 the OTA is closed in unity gain
-and C_f's output plate is held on VTH, so the integrator starts every frame near VTH. Note that the
-input stack takes a little charge from C_f when the reset opens, so VINT starts 71 mV under VTH at
-tt and 290 mV under it at ff_hot, 5 ns before the first counted decision (frame_start deck of the
-model_sweep bench). That charge is the same in every frame, so it acts as an offset of up to four
-packets, which the endpoint line removes. After a frame that
-set OVER, IN is also shorted to PDB for the first few nanoseconds of period 0, so that an overload never
-carries into the next frame. The short is not made in other frames, because every short moves the
-photodiode's voltage by the IN-to-PDB offset and so adds that offset times 5 pF to the next frame's
-charge. The decision of period 0 is not counted. The
-decisions of periods 1 to N - 1 are counted, so the count runs from 0 to N - 1 and the photocharge is
-integrated over (N - 1.5) periods. COUNT, DONE and OVER change at the falling edge of CLK in the last
-period of a frame.
+A frame is N periods (N = 128 or 1024). In the first half of period 0, C_f's input plate leaves IN and
+is cleared to V_CM while a switch holds VINT, and so C_f's output plate, on VTHR, half a packet's step
+under VTH. The OTA keeps its integrate bias and IN floats on the photodiode, so when the plate returns
+to IN the loop holds IN where it was, and every frame starts about half a packet under VTH. The count
+therefore rounds the photocharge to whole packets rather than truncating it, and a dark frame counts 0.
+The decision of period 0 is not counted. The decisions of periods 1 to N - 1 are counted, so the count
+runs from 0 to N - 1, and the photocharge is integrated over (N - 1) periods, because the charge of the
+detached half period stays on the photodiode and reaches C_f when the plate returns. COUNT, DONE and OVER
+change at the falling edge of CLK in the last period of a frame.
+
+After a frame that set OVER the counter holds 8 recovery clocks before the next frame. In the first two
+the OTA is closed in unity gain and IN is shorted to PDB for a few nanoseconds, which takes IN back from
+the overload, then C_f is cleared twice and the loop runs uncounted. The short is made only after an
+overload, because every short moves the photodiode's voltage by the IN-to-PDB offset and so adds that
+offset times 5 pF to the next frame's charge.
 
 Start-up: ramp the supply and wait for the bias to settle (within 20 us of the end of a 10 us ramp at
 every corner, row bias_startup), then hold RST_N low for at least one clock period and release it with
-the clock running. The counter then holds the integrator in reset for 8 more clock periods, so that it
-closes in unity gain several times and IN and PDB settle before any charge is counted. The first frame
-begins at the rising clock edge after those 8 periods and takes its length from FRAME_SEL at that
-moment. Its count is valid, and DONE first rises 8 + N clock periods after RST_N. No DONE comes before
-the first whole frame. The whole-circuit benches start this way: RST_N is released at 120 ns, inside the
-second clock period, and the first frame begins at 0.9 us.
+the clock running. The counter then settles the integrator for 20 clock periods: 4 in unity gain, which
+give IN its level, 2 that clear C_f, and 14 with the loop running uncounted, so that PDB has returned
+before any charge is counted. The first frame begins at the rising clock edge after those 20 periods and
+takes its length from FRAME_SEL at that moment. Its count is valid, and DONE first rises 20 + N clock
+periods after RST_N. No DONE comes before the first whole frame. The whole-circuit benches start this
+way: RST_N is released at 120 ns, inside the second clock period, and the first frame begins at 2.1 us.
 
 ## Using it
 
@@ -170,6 +172,7 @@ everything that failed is listed in signoff/pending.
 | `make logic_bench` | Runs the frame counter's self-checking testbench and reset test in Icarus (seconds); prints `failures` and `reset_unknowns` |
 | `make logic_flow` | Takes the frame counter through the stock OpenROAD flow in build/flow/ (about two minutes); prints `violations`, `slack_slow_ns` and `slack_fast_ns` |
 | `make frame1024` | Runs the five 1024-clock transistor frames at tt, one run each, and prints their INL (about 45 minutes on five cores; outside CI, recorded in runs/) |
+| `make crossings` | Runs the converter's benches at the three crossings of the ranges and dark128's ten mismatch samples at one of them (outside CI, recorded in doc/crossings.md) |
 | `signoff sim signoff/photocounter.toml model_sweep --corner tt` | Measures the loop model's parameters from the blocks at one corner and prints the model's 1024-clock INL and count noise |
 | `scripts/plots.py --run NAME` | Redraws the datasheet's transfer plots from runs/NAME/transfer.csv |
 | `scripts/readme_results.py --run NAME` | Copies the last sign-off run into runs/NAME and into the table above |

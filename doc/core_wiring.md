@@ -80,7 +80,8 @@ Now, the layout of commit 1a8cbf6, from the netlist that its sign-off run extrac
 section):
 
 ```
-python3 scripts/cup_wiring.py /work/runs-layout/pc_core/netlists/pc_core.spice
+signoff run signoff/pc_core.toml --out build/pc_core
+python3 scripts/cup_wiring.py build/pc_core/netlists/pc_core.spice
 ```
 
 | Net | pa (fF) | pb (fF) |
@@ -231,10 +232,11 @@ The row's bounds come from the fill at 31 nA (70% to 97% at every corner), which
 
 ## Where the figures come from
 
-The extracted figures of this layout come from `signoff run signoff/pc_core.toml -j 3 --out
-/work/runs-layout/pc_core`, run on 2026-12-25 on commit 1a8cbf6 (SIGNOFF PASS), and the tables of y and
-of the plates from the netlist that this run extracted. The schematic figures come from `signoff sim
-signoff/pc_core.toml core_loop core_packet --schematic -j 3 --out /work/runs-layout/pc_core_schematic`
-on the same tree. The figures of aa51013 and 86b5708 come from the runs that the earlier version of
+The extracted figures of this layout come from `signoff run signoff/pc_core.toml -j 3`, run on
+2026-12-25 on commit 1a8cbf6 (SIGNOFF PASS), and the tables of y and of the plates from the netlist
+that this run extracted. Commit f2cd065 then took VTH out of the core's ports, which removed an
+unconnected Metal3 stub. The same run on f2cd065 ended SIGNOFF PASS, and scripts/cup_wiring.py on
+its extraction gives every figure here within 0.1 fF (IN 99.0 fF against 99.1 fF). The schematic figures come from `signoff sim signoff/pc_core.toml core_loop core_packet
+--schematic -j 3` on the same tree. The figures of aa51013 and 86b5708 come from the runs that the earlier version of
 this document names (`signoff run signoff/pc_core.toml -j 1` on 2026-12-24), and aa51013's wiring
 tables from an extraction of the layout of b95d5e0, which draws the same core.

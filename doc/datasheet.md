@@ -14,7 +14,7 @@ it is set by a capacitor, the reference and the clock rather than by the amplifi
                 |
  photodiode  [ 5 pF || 500 Mohm || Iph ]                 VTH
                 |                                         |
- IN  -----------+------- summing node ------+----[ C_f, reset to VTH - V_IN ]----+
+ IN  -----------+------- summing node ------+----[ C_f, cleared to V_CM - VTHR ]-+
                 |                           |                                    |
                 |                    [ cascoded CS OTA ] --- VINT ---------------+--> [ latched comparator + SR latch ] -- FIRE
                 |                                                                                                        |
@@ -23,7 +23,7 @@ it is set by a capacitor, the reference and the clock rather than by the amplifi
  CLK ---------------------------------------------------------------------------------------------+        | FRST
  RST_N, FRAME_SEL --> [ frame counter (RTL) ] <-- DEC                                                       |
                        |  COUNT[9:0], DONE, OVER ------------------------------------------------------------+
-        [ beta-multiplier bias with start-up ] --> VBP, VCP, VCN, VTH
+        [ beta-multiplier bias with start-up ] --> VBP, VCP, VCN, VTH, VTHR
 ```
 
 | Block | Cell | Form |
@@ -42,7 +42,7 @@ it is set by a capacitor, the reference and the clock rather than by the amplifi
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | IN | analog in | Photodiode cathode, the integrator's summing node |
 | PDB | analog out | Photodiode anode return, held at IN's level so that the 500 Mohm shunt sees about 0 V |
-| VREF | analog in | Packet reference, 0.31 V, one value at every corner |
+| VREF | analog in | Packet reference, 0.298 V, one value at every corner |
 | CLK | digital in | 10 MHz clock, 50 % duty cycle |
 | RST_N | digital in | Asynchronous reset of the frame counter, active low |
 | FRAME_SEL | digital in | 0 selects 128 clocks, 1 selects 1024 clocks, taken at the start of each frame |
@@ -63,46 +63,47 @@ same load in every period and every counted decision is a delivered packet. The 
 Q_pkt = C_cup (VREF - (V_IN - V_CM)), about 3.8 fC at the typical corner. The photocurrent raises VINT,
 and each packet lowers it by Q_pkt/C_f, about 70 mV. The counter samples DEC at the falling edge of CLK.
 
-A frame is N periods (N = 128 or 1024). In the first half of period 0 the OTA is closed in unity gain and
-C_f's output plate is held on VTH, so VINT starts every frame near VTH. The decisions of periods 1 to
-N - 1 are counted, so the count runs from 0 to N - 1 and the photocharge is integrated over
-(N - 1.5) periods:
+A frame is N periods (N = 128 or 1024). In the first half of period 0, C_f's input plate leaves IN and
+is cleared to V_CM while VINT is held on VTHR, about half a packet's step under VTH. The amplifier keeps
+its operating point and IN floats on the photodiode meanwhile, so when the plate returns to IN the loop
+holds IN where it was and every frame starts the same way. The decisions of periods 1 to N - 1 are
+counted, so the count runs from 0 to N - 1, and the photocharge is integrated over N - 1 periods:
 
-    COUNT = floor(I_ph (N - 1.5) T / Q_pkt + offset)
+    COUNT = round(I_ph (N - 1) T / Q_pkt + offset)
 
+The count rounds rather than truncates, because the frame starts half a packet under the threshold.
 COUNT, DONE and OVER change at the falling edge of CLK in the last period of a frame. A change of
 FRAME_SEL takes effect at the next frame.
+
+VREF is 0.298 V. It sets Q_pkt, and it was chosen once, from the packet on the extracted core at the
+typical corner, so that 31 nA fills 84 % of the counted decisions there: the middle of 83 % to 86 %,
+with room for the capacitor corners, which move the packet by about 10 % either way, inside 70 % to
+97 %. The same value serves every corner, because the packet's spread comes from the capacitors and the
+count must not depend on a trim.
 
 ### Start-up
 
 1. Ramp the supply. The bias settles within 20 us of the end of a 10 us ramp at every corner.
 2. Run the clock, hold RST_N low for at least one clock period, and release it.
-3. The counter holds the integrator in reset for 8 more clock periods, so that IN and PDB settle before
-   any charge is counted. The first frame begins at the next rising clock edge and takes its length
-   from FRAME_SEL at that moment.
-4. DONE first rises 8 + N clock periods after RST_N rises. That first count is valid. No DONE comes
+3. The counter then settles the integrator for 20 clock periods: 4 with the amplifier in unity gain,
+   which give IN its level, 2 that clear C_f, and 14 in which the loop runs uncounted while PDB returns.
+   The first frame begins at the next rising clock edge and takes its length from FRAME_SEL at that
+   moment.
+4. DONE first rises 20 + N clock periods after RST_N rises. That first count is valid. No DONE comes
    before the first whole frame.
 
 ### Input offset
 
-VINT does not start a frame exactly on VTH, because the input stack takes a little charge from C_f when
-the reset opens: 71 mV under VTH at tt, 39 mV at ss_cold and 290 mV at ff_hot, read 5 ns before the first counted
-decision in the dark (frame_start deck of the model_sweep bench). This is the same in every frame and
-acts as an offset of up to four packets, which the endpoint line of the linearity rows
-removes and a one-point dark calibration removes in use.
-
-PDB sits 0.25 mV to 1.5 mV above IN over the corners (integrator_loop bench, pdb_in_lo_mv and
-pdb_in_hi_mv). Through the photodiode's 500 Mohm shunt this is an input offset current of 0.5 pA to
-3 pA flowing into IN, against the photocurrent, or 0.002 to 0.01 count in a 128-clock frame. Its sign is
-what keeps the dark count at 0.
+INPUT_OFFSET_TEXT
 
 ### Overload
 
 An input above full scale makes the comparator fire on every counted decision. The count then reads
-N - 1 and OVER is set. After a frame that set OVER, IN is shorted to PDB for the first nanoseconds of the
-next frame's period 0, so that the overload does not carry over. The first frame after two 100 nA frames
-reads within 1 count of its steady value at tt and ff_hot, and 2 counts above it at ss_cold (open item
-below).
+N - 1 and OVER is set. After a frame that set OVER the counter holds 8 recovery clocks before the next
+frame, so that frame starts 0.8 us later than it otherwise would: in the first two IN is shorted to PDB
+and the amplifier is closed in unity gain, which takes IN back from the overload, and in the rest C_f is
+cleared and the loop runs uncounted. The first frame after two 100 nA frames then reads its steady count
+(row overload_recovery).
 
 ## Electrical characteristics
 

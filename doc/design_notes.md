@@ -267,16 +267,72 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
   LVS through, but a port that reaches nothing has no place in the cell, so VTH was taken out of
   pc_core's ports. The core is 1.12 um taller than before for the two gate tracks of YIN and YCM.
 
-## Frame start at ff_hot
+## Frame start
 
-- VINT does not start a frame at VTH. During the reset the OTA is in unity gain, so VINT sits at IN's
-  level (0.207 V at ff_hot, 0.274 V at tt), where the NMOS cascode stack is squeezed. When FB closes the
-  stack opens, the input devices' drain rises by 66 mV, IN settles 0.89 mV lower, and the charge that
-  this moves through the photodiode's 5 pF and the input gates is taken from C_f, so VINT starts about
-  240 mV under VTH at ff_hot and 25 mV under it at tt (core_packet deck on the schematic, internal nodes
-  written out, three scratch runs). The charge is the same in every frame, so it is an offset of about
-  three packets at ff_hot that the endpoint line removes; its effect on the first decisions of a frame
-  is not measured. Not repaired: a repair changes the core's reset.
+- With the unity-gain reset, VINT did not start a frame at VTH. During the reset the OTA is in unity
+  gain, so VINT sits at IN's level (0.207 V at ff_hot, 0.274 V at tt), where the NMOS cascode stack is
+  squeezed. When FB closed, the input devices' drain rose by 14 mV (tt) to 67 mV (ff_hot), IN settled
+  0.3 mV to 1.2 mV lower, and that charge, through the photodiode's 5 pF and the input gates'
+  gate-drain capacitance, was taken from C_f. VINT started 63 mV under VTH at tt and 290 mV under it at
+  ff_hot (scratch copies of the model's frame_start deck with the inner nodes written out, schematic,
+  2026-12-25). A copy with the photodiode's bottom plate on a stiff source read the same (62 mV and
+  290 mV), so PDB was not the cause. At ff_hot every input under about 0.7 nA read as dark.
+- Any reset that ends with IN at another level than the integrating loop holds it at moves that level
+  difference times 5 pF onto C_f, and 0.18 mV of it is a quarter of a packet. So only the integrating
+  loop itself can set IN's level for the frame, and the reset must not disturb it. The frame start now
+  detaches C_f's input plate (y) from IN instead: y goes to V_CM while RTH holds VINT on VTHR, half a
+  packet's step under VTH, so C_f is left holding V_CM - VTHR. IN floats on the photodiode meanwhile
+  and the OTA keeps its integrate bias. When y returns to IN the loop holds IN where it was, so VINT
+  starts at VTHR + (V_IN - V_CM). The photocharge of the detach stays on the photodiode and reaches C_f
+  at the reattach, so the frame integrates over (N - 1) periods.
+- The first version read VINT 5 ns before the first counted decision, but VINT was still rising there
+  by about 6 mV (tt) as PDB returned from the detach, over about 300 ns. The frame_start bench reads it
+  six periods into the frame. The packet's step in the same bench came out 40 % low from a single dump,
+  because the charge that lifts VINT over VTH was still settling when the dump came. The bench now runs
+  twice, the second time with VREF at 0 V, and takes the step from the difference of the two runs.
+- With 8 settling clocks after RST_N (4 restore, 4 detach) the first frame started up to 17 mV higher
+  than later frames in a ten-sample mismatch run at tt. The restore periods leave IN and PDB a few
+  millivolts off, PDB returns over about a microsecond, and a detach in every period shifts PDB's
+  average by 0.04 mV (0.2 fC). The first detach after a restore period also pulls VTHR down by 13 mV at
+  ff_hot, because VINT jumps from IN's level to VTHR. The counter now clears C_f twice after the restore
+  periods and then runs the loop uncounted for 14 periods, and the first frame starts within 3 mV of
+  the second (scratch copies of the frame_start bench with two frames, extracted core, ten samples).
+- VTHR is a tap of the VTH divider, so the half step follows VDD (VTH - 0.025 VDD). VINT starts 0.46
+  packet under VTH at tt, 0.41 at ss_cold and 0.60 at ff_hot, where VDD is highest and the dark input
+  current pulls VINT down by another 7 mV in the first periods (frame_start bench, extracted core,
+  commit 62cf4e2). The first choice of 0.031 VDD put ff_hot at 0.73 packet.
+- The photodiode's own slow return (PDB) still moves a few millivolts of VINT after each frame start,
+  and the residue of the packets (below) shows the same return. Both are the same in every frame.
+
+## Overload recovery
+
+- With the unity-gain reset, the first 10 nA frame after two 100 nA frames read 32 against a steady 30
+  at ss_cold and 34 against 33 at tt. Traced from the waveforms of a copy of the overload bench
+  (schematic, 2026-12-25): the IN-to-PDB short worked (IN - PDB went from -133 mV to 0.3 mV in 10 ns),
+  but the unity-gain reset joined IN to a VINT still at the rail, so IN and PDB rose together to
+  347 mV (333 mV steady) before the short opened. The OTA then took IN back to 337 mV, while PDB,
+  returned only by its replica, was still at 339 mV when the reset opened. PDB's return over the next
+  microsecond pushed 5 pF times IN - PDB through C_f: 7.8 fC in the first 10 nA frame against -1.3 fC
+  in the steady one, 2.2 packets. At tt the same gave 3.8 fC, one packet.
+- After a frame that sets OVER the counter now holds 8 recovery clocks (2 restore periods with the
+  short, 2 clears of C_f, 4 periods of the running loop) before the next frame, which starts with the
+  frame start above and no longer sees how the restore left IN. The recovery frame reads the steady
+  count at tt and ss_cold (overload bench, schematic and extracted core).
+
+## Packet residue
+
+- The packet bench puts 3.7 % (tt) to 4.1 % (ff_hot) of a packet at the next decision. A copy with the
+  photodiode's bottom plate on a stiff source at PDB's level read 4.3 % at tt, not less: with the full
+  5 pF on IN the loop settles as one exponential of about 33 ns. In the converter it settles in about
+  10 ns and then has a slow tail, the photodiode's charge that PDB's replica returns over several
+  periods, which is 73 % of the residue at tt (0.10 fC of 0.14 fC). So the residue is set by the
+  photodiode's capacitance and PDB's return, not by gm1. It delays charge and loses none, and the loop
+  model carries it.
+- The same scratch runs showed that P2 falls about 0.1 ns before DMP opens, so the charge that MA2's
+  channel leaves on plate A (about 0.27 fC, 7 % of a packet) passes to IN through the closed dump
+  switch. It is the same in every dump and is part of the measured packet. Delaying P2 by 0.15 ns gave
+  4.09 fC against 3.82 fC at tt (schematic). The order of P2 and DMP goes with the redesign of
+  pc_phases, which is drawn next.
 
 ## Frame counter and frame reading
 
@@ -314,8 +370,9 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
 
 The loop model (model/loop.py) steps a frame one clock period at a time. The integrator starts each frame
 with the charge that the frame-start offset leaves on C_f. Photocurrent, switch leakage and the shunt
-current of PDB - IN are integrated from the middle of period 0 to each decision. The decisions at
-periods 1 to N - 1 are counted, so the photocharge is integrated over (N - 1.5) periods, and a count
+current of PDB - IN are integrated from the detach of C_f at the start of period 0 to each decision.
+The decisions at periods 1 to N - 1 are counted, so the photocharge is integrated over (N - 1)
+periods, and a count
 saturates at N - 1. The comparator sees VINT - VTH, which includes the share of earlier packets still
 settling (the residue), and trips at its rising or falling trip point, depending on the latch state. A
 decision that fires removes one packet, which grows by C_cup VINT/A, because the summing node sits
@@ -330,7 +387,7 @@ drawn at the frame start and at each decision. The count noise is the rms of the
 Every parameter is simulated at the corner inside the model_sweep bench, with the extracted pc_core and
 the other cells as schematics.
 
-| Parameter | Deck (benches/model/) | How |
+| Parameter | Deck (benches/model/, frame_start in benches/) | How |
 |---|---|---|
 | Packet charge, residue | packet.sp | Charge balance and step pattern inside a frame of the whole converter |
 | Effective C_f | core_operating.sp | VINT per photocurrent at 100 kHz, loop closed |
@@ -338,7 +395,7 @@ the other cells as schematics.
 | Leakage out of IN, PDB - IN | core_operating.sp | Servo current less the shunt current, dark, mean of both ends |
 | Input current noise, sampled VINT noise | core_operating.sp | .noise from VINT to the photocurrent source, split into white current and the rest |
 | Comparator trip points | comparator_trip.sp | Bisection from each latch state |
-| Frame-start offset | frame_start.sp | VINT - VTH 5 ns before the first counted decision, dark, after 8 reset periods |
+| Frame-start offset | frame_start.sp | VINT - VTH six periods into the first frame after reset, dark |
 
 What the model assumes rather than measures: the per-dump injection is inside the packet's charge
 balance and not added again; C_cup is taken as Q_pkt/VREF, for the gain term and kT/C only; the residue
