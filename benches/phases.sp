@@ -163,7 +163,7 @@ let gap_rth_fb = 1
 let pds_width = 1
 let frame = 0
 while frame < 1
-  let start = 300n + frame*600n
+  let start = 250n + frame*600n
   let late = start + 30n
   let early = start - 60n
   let t_rug_rise = -1
@@ -198,7 +198,7 @@ while frame < 1
   end
   let rth_open = max(t_rth_fall, t_rthb_rise)
   let gap_rug_rth = min(gap_rug_rth, min(t_rth_fall, t_rthb_rise) - t_rug_fall)
-  let fb_before = min(t_rth_rise, t_rthb_fall) - max(t_fb_fall, t_fbb_rise)
+  let fb_before = min(t_rug_rise, min(t_rth_rise, t_rthb_fall)) - max(t_fb_fall, t_fbb_rise)
   let fb_after = min(t_fb_rise, t_fbb_fall) - rth_open
   let gap_rth_fb = min(gap_rth_fb, min(fb_before, fb_after))
   let pds_width = min(pds_width, t_pds_fall - t_pds_rise)

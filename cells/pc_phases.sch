@@ -209,12 +209,12 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 1600 0 0 {name=x11 VDD=VDD VSS=VSS pref
 C {lab_pin.sym} -60 1580 0 0 {name=l114 lab=FRST}
 C {lab_pin.sym} -60 1620 0 0 {name=l115 lab=CK}
 C {lab_pin.sym} 60 1600 0 0 {name=l116 lab=rug_n}
-T {reset half of a reset period} -40 1640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 300 1600 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 240 1580 0 0 {name=l117 lab=rug_n}
-C {lab_pin.sym} 240 1620 0 0 {name=l201 lab=RESTORE}
+T {first half of a period with FRST} -40 1640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 300 1600 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 240 1580 0 0 {name=l117 lab=restoring}
+C {lab_pin.sym} 240 1620 0 0 {name=l201 lab=FBB}
 C {lab_pin.sym} 360 1600 0 0 {name=l118 lab=RUG}
-T {RUG: unity gain in restore periods only} 260 1640 0 0 0.2 0.2 {}
+T {RUG: unity gain through the restore periods, once FB has opened, and in reset, so that the operating point is defined} 260 1640 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 1600 0 0 {name=x13 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 560 1600 0 0 {name=l119 lab=RUG}
 C {lab_pin.sym} 640 1600 0 0 {name=l120 lab=RUGB}
@@ -255,7 +255,7 @@ C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 700 2300 0 0 {name=x16 VDD=VDD VSS=VSS pr
 C {lab_pin.sym} 640 2280 0 0 {name=l141 lab=restoring}
 C {lab_pin.sym} 640 2320 0 0 {name=l142 lab=fb_ramp}
 C {lab_pin.sym} 760 2300 0 0 {name=l143 lab=FB}
-T {FB opens for the restore periods, half a period before RUG closes} 660 2340 0 0 0.2 0.2 {}
+T {FB opens for the restore periods, before RUG closes} 660 2340 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 2300 0 0 {name=x17 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 960 2300 0 0 {name=l144 lab=FB}
 C {lab_pin.sym} 1040 2300 0 0 {name=l145 lab=FBB}
