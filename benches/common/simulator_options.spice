@@ -15,11 +15,5 @@
 * because at ngspice's default of 7 the charge balance of the packet bench reads 4.06 fC at tt against
 * 3.82 fC at 1, and the frame counts need 3.81 fC. The grid's breakpoints set most of the steps, so the
 * tighter tolerance cost the model's packet deck no measurable time and the packet bench about 40 %.
-*
-* Node shunts: 1 Tohm from every node to ground. Without them the operating point of the whole
-* converter failed in some mismatch samples at ss with bcs passives (gmin and source stepping, then
-* the transient operating point that ngspice falls back on, ended in NaN), because IN, C_f's plates and
-* the resistors' thermal nodes have no DC path but the 500 Mohm shunt or none. A shunt takes 0.3 pA
-* from IN, 0.001 packet in a 128-clock frame.
-.options method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.options method=gear reltol=1e-3 trtol=1
 .include $ROOT/benches/common/step_control.spice
