@@ -304,6 +304,28 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
 - The photodiode's own slow return (PDB) still moves a few millivolts of VINT after each frame start,
   and the residue of the packets (below) shows the same return. Both are the same in every frame.
 
+## Operating point at the crossings
+
+- In the ten-sample dark run at ss with bcs passives (ss_bcs), the operating point of samples 2 and 10
+  failed: dynamic and true gmin stepping and source stepping failed, and the transient operating point
+  that ngspice falls back on ended in NaN on every node, the mechanism of the 'timestep too small'
+  stop above. A deck with the operating point alone failed the same way in one of ten samples on the
+  circuit of commit b95d5e0 (sample 6), so the weakness is older than the frame start. In the operating
+  point the counter's outputs read 0, so the integrator sits open, with IN tied to PDB only by the
+  500 Mohm shunt and VINT near the rail.
+- Tried on that deck, ten samples each: more gmin and source steps (every sample failed), gmin 1e-10
+  (one failed), noopiter (two), itl1 and itl6 of 500 (four), KLU (three), FRST and RESTORE high in the
+  operating point through an inverting bridge (five), a .nodeset of the bias lines (three), node shunts
+  of 1e13 ohm (one) and 1e14 ohm (one), and gmin 1e-11 with 1e13 ohm shunts (two of 50 over five
+  corners). Node shunts of 1e12 ohm made all ten converge, but they added about 14 pA to the input
+  current that dark128 reads at ss_bcs (15.9 pA against 2.1 pA), because every internal node of the
+  devices on IN gets one, so they were left out. The two samples stay a listed miss (signoff/pending);
+  with the shunts all ten counted 0 in the dark.
+- RUG now holds the unity gain through every restore period, once FB has opened, instead of only while
+  CLK is high. The OTA no longer sits open in the second half of a restore period, and after an
+  overload IN is held for two and a half periods after the IN-to-PDB short, where the trace above saw
+  PDB still returning.
+
 ## Overload recovery
 
 - With the unity-gain reset, the first 10 nA frame after two 100 nA frames read 32 against a steady 30
