@@ -26,8 +26,12 @@ xphases vdd 0 clk fire frst ck p1 p2 dmp cmb rug rugb rth rthb fb fbb pds dec re
 + pc_phases
 xdecload decn dec vdd 0 sg13g2_inv_1
 
-* packet reference
-vreference reference 0 {vref}
+* packet reference; packet_share scales it over the P2 of the decision at 2.8 us alone (2811 ns to
+* 2856 ns at every corner), 1 in the first run and 0 in the second, so that the two runs share their
+* operating point and every period but that one dump
+.param packet_share=1
+vreference reference 0 pwl(0 {vref} 2760n {vref} 2761n {vref*packet_share} 2870n {vref*packet_share}
++ 2871n {vref})
 rreference reference vref 50
 
 * photodiode on the real PDB, dark but for 8 fC from 2705 ns to 2745 ns
@@ -84,11 +88,15 @@ set dumped_level = "$&vint_dumped"
 let half_supply = 0.5*supply
 set half_supply = "$&half_supply"
 
-* run again with the reference at 0 V, so the same dump carries no packet
+* run again with the reference at 0 V over the dump at 2.8 us, so that dump carries no packet
 * The difference of the two runs at the next decision is the packet's step, free of the slow tail
 * that the 8 fC still leaves on VINT there. Figures of the first run pass to the second as variables,
-* because each run has its own plot.
-alter vreference dc=0
+* because each run has its own plot. The reference keeps its level at t = 0, so the second run's
+* operating point is the first's: with the reference at 0 V throughout, ngspice found no operating
+* point at ss_cold (run signoff-2026-12-25-ci1). reset re-reads the deck with the new parameter and
+* starts the operating point from the same guess as the first run.
+alterparam packet_share=0
+reset
 run
 meas tran vint_empty find v(vint) at=2899n
 meas tran dmp_empty find v(dmp) at=2830n

@@ -406,15 +406,18 @@ status was seen; the sign-off figures are in the README's results table.
      - Fixed. On the present core both start rows failed: -1.07 packets at tt and -4.4 at ff_hot.
        Now 0.46 (tt), 0.41 (ss_cold) and 0.60 (ff_hot) packet, 0.39 to 0.58 in the ten samples
        (signoff sim, extracted core, commit 62cf4e2). The offset at zero input was -2.6 counts at
-       ff_hot (run signoff-2026-12-24-ci6); it is +0.57 at tt (signoff sim, extracted core).
+       ff_hot (run signoff-2026-12-24-ci6); it is +0.57 at tt (signoff sim, extracted core), and
+       0.485, 0.393 and 0.504 packet, offsets 0.20, 0.23 and -0.13 count at the crossings (run
+       crossings-2026-12-25).
    * - E2
      - The fill at 31 nA was 80.31 % at tt, 2.3 points inside the 78 % floor, and about 71 % at ff_wcs.
      - erodes margin
      - VREF 0.298 V (was 0.31 V), and the (N - 1) T window of E1, put the typical fill near the middle
        of 83 % to 86 %.
      - frame128 fill_pct at every corner and at the crossings (doc/crossings.md)
-     - 84.25 % at tt (signoff sim, extracted core); the corners and crossings in the README and
-       doc/crossings.md.
+     - Fixed. 84.25 % at tt (signoff sim, extracted core); 92.91 %, 92.13 % and 76.38 % at the
+       crossings ff_hot_lowv, ss_bcs and ff_wcs (run crossings-2026-12-25, extracted core), inside 74 %
+       to 93 %; the three corners in the README's results table.
    * - E3
      - The first 10 nA frame after two 100 nA frames read 2 counts high at ss_cold, cause not traced.
      - misses a project row
@@ -422,7 +425,9 @@ status was seen; the sign-off figures are in the README's results table.
        the reset opened, and pushed 7.8 fC through the photodiode into the frame. After an OVER frame
        the counter now holds 8 recovery clocks, and the next frame starts with E1's clear of C_f.
      - overload recovery_counts at every corner and crossing
-     - Fixed. 0 counts at tt (schematic and extracted core) and at ss_cold (schematic).
+     - Fixed. 0 counts at tt (schematic and extracted core) and at ss_cold (schematic); 0, 0 and 1
+       count at the crossings ff_hot_lowv, ss_bcs and ff_wcs (run crossings-2026-12-25, extracted
+       core); the three corners in the README's results table.
    * - E4
      - The packet residue (3.7 % to 4.1 %) was put down to gm1, but it is largest where gm1 is largest.
      - erodes margin
@@ -452,8 +457,10 @@ status was seen; the sign-off figures are in the README's results table.
      - erodes verification
      - benches/long/crossings.toml and `make crossings` run nine benches at the three crossings, one
        thread a run, and dark128's ten samples at one crossing.
-     - doc/crossings.md
-     - See doc/crossings.md.
+     - Crossings of the ranges (doc/crossings.md)
+     - Fixed. Every figure with an every-corner limit meets it at the three crossings, extracted core
+       (run crossings-2026-12-25). In dark128's ten samples at ss_bcs, eight count 0 and samples 2 and
+       9 find no operating point, a listed miss (crossing_dark_mismatch_op in signoff/pending).
    * - E12
      - Found while E1 was built: with 8 settling clocks the first frame after reset started up to
        17 mV higher than later frames in the mismatch run, because PDB and VTHR were still returning

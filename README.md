@@ -84,11 +84,14 @@ parameters the model_sweep and model_agreement benches simulate at each corner f
 extracted pc_core among them); model_agreement also runs the five 128-clock frames of the whole circuit
 at tt and compares the counts. The logic rows come from the frame counter's testbench in Icarus and from
 its OpenROAD flow. The 1024-clock transistor frames are run by `make frame1024` outside CI; their last
-run is in runs/frame1024-2026-12-24 (INL 0.60 count at tt, extracted core). The whole-circuit decks step
+run is in runs/frame1024-2026-12-24 (INL 0.60 count at tt, extracted core), on commit 35edcec, before the
+frame start that clears C_f with its input plate detached; they have not been run on the present circuit. The whole-circuit decks step
 onto a grid of points repeated every clock period (benches/common/step_control.spice), fine through each
 comparator decision and coarse where nothing switches, because ngspice retries a rejected step from a
 diverged Newton iterate, which the kit's compiled MOS model turns into NaN (doc/design_notes.md). The
-crossings of the ranges are in doc/crossings.md.
+crossings of the ranges (ff_hot_lowv, ss_bcs, ff_wcs) are run by `make crossings` outside CI; their last
+run, crossings-2026-12-25 on the extracted core, meets every limit that the specification sets at every
+corner, and two of dark128's ten mismatch samples at ss_bcs find no operating point (doc/crossings.md).
 
 ## Drawn core
 

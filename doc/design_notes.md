@@ -326,6 +326,16 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
   overload IN is held for two and a half periods after the IN-to-PDB short, where the trace above saw
   PDB still returning.
 
+- In run signoff-2026-12-25-ci1 the frame_start bench found no operating point at ss_cold in its second
+  run, which had the reference at 0 V throughout so that the dump at 2.8 us carried no packet; the same
+  deck in the model_sweep bench failed the same way. An operating point alone with the reference at 0 V
+  needed source stepping after both gmin steppings failed, while with 0.298 V it converged at once, and
+  a `reset` before the second run did not help. The second run now keeps the reference at 0.298 V but
+  over the P2 of that one dump (2760 ns to 2870 ns), so both runs share their operating point and every
+  period but the dump that is measured. The step is 61.3 mV at tt (was 56 to 59 mV with the reference at
+  0 V throughout, whose idle periods moved no charge from V_CM), closer to the packet bench's 63.4 mV,
+  and the start level 0.42 packet at tt and 0.37 at ss_cold (signoff sim, extracted core).
+
 ## Overload recovery
 
 - With the unity-gain reset, the first 10 nA frame after two 100 nA frames read 32 against a steady 30
