@@ -403,21 +403,22 @@ status was seen; the sign-off figures are in the README's results table.
      - frame_start bench: frame_start_level (0.25 to 0.75 packet, every corner) and
        frame_start_level_mismatch (ten samples at tt); zero_input_offset (frame128 offset_counts,
        at most 1 count); phases gap_y_ns and gap_detach_rth_ns
-     - Fixed. On the present core both start rows failed: -1.07 packets at tt and -4.4 at ff_hot.
-       Now 0.46 (tt), 0.41 (ss_cold) and 0.60 (ff_hot) packet, 0.39 to 0.58 in the ten samples
-       (signoff sim, extracted core, commit 62cf4e2). The offset at zero input was -2.6 counts at
-       ff_hot (run signoff-2026-12-24-ci6); it is +0.57 at tt (signoff sim, extracted core), and
-       0.485, 0.393 and 0.504 packet, offsets 0.20, 0.23 and -0.13 count at the crossings (run
-       crossings-2026-12-25).
+     - Fixed. On the core of commit b95d5e0 both start rows failed: -1.07 packets at tt and -4.4 at
+       ff_hot. Now 0.42 (tt), 0.37 (ss_cold) and 0.54 (ff_hot) packet, 0.37 to 0.51 in the ten
+       samples (run signoff-2026-12-25-ci2, extracted core), and 0.476, 0.387 and 0.491 packet at the
+       crossings (run crossings-2026-12-25). The offset at zero input was -2.6 counts at ff_hot (run
+       signoff-2026-12-24-ci6); it is +0.57 (tt), -0.17 (ss_cold) and +0.20 (ff_hot) count, and
+       +0.20, +0.23 and -0.13 at the crossings.
    * - E2
      - The fill at 31 nA was 80.31 % at tt, 2.3 points inside the 78 % floor, and about 71 % at ff_wcs.
      - erodes margin
      - VREF 0.298 V (was 0.31 V), and the (N - 1) T window of E1, put the typical fill near the middle
        of 83 % to 86 %.
      - frame128 fill_pct at every corner and at the crossings (doc/crossings.md)
-     - Fixed. 84.25 % at tt (signoff sim, extracted core); 92.91 %, 92.13 % and 76.38 % at the
-       crossings ff_hot_lowv, ss_bcs and ff_wcs (run crossings-2026-12-25, extracted core), inside 74 %
-       to 93 %; the three corners in the README's results table.
+     - Fixed. 84.25 % (tt), 77.17 % (ss_cold) and 92.91 % (ff_hot) (run signoff-2026-12-25-ci2,
+       extracted core); 92.91 %, 92.13 % and 76.38 % at the crossings ff_hot_lowv, ss_bcs and ff_wcs
+       (run crossings-2026-12-25, extracted core): all inside 74 % to 93 %, the least margin 0.09
+       point at ff_hot and ff_hot_lowv.
    * - E3
      - The first 10 nA frame after two 100 nA frames read 2 counts high at ss_cold, cause not traced.
      - misses a project row

@@ -84,10 +84,14 @@ sign-off's own mismatch row (dark_count_mismatch, ten samples at tt) is not affe
 
 | Figure | ff_hot_lowv | ss_bcs | ff_wcs | Limit at every corner |
 |---|---|---|---|---|
-| start_packets | 0.485 | 0.393 | 0.504 | 0.25 to 0.75 (frame_start_level) |
+| start_packets | 0.476 | 0.387 | 0.491 | 0.25 to 0.75 (frame_start_level) |
 | start_offset_mv | -27.5 | -23.1 | -29.8 | |
-| step_mv | 56.7 | 58.8 | 59.1 | |
+| step_mv | 57.8 | 59.7 | 60.8 | |
 
+These are from a rerun of frame_start alone at the three crossings on commit 3ff92c8, whose bench keeps
+the reference at its level but over the dump that it measures (design notes, Operating point at the
+crossings); the circuits are those of commit 6115e72. The first run, with the reference at 0 V
+throughout its second transient, gave 0.485, 0.393 and 0.504 packet (steps of 56.7, 58.8 and 59.1 mV).
 The frame starts lowest, in packets, at ss_bcs, so dark128's mismatch samples were run there.
 
 ## packet (extracted core with its bench's loads)

@@ -60,8 +60,8 @@ Each clock period is 100 ns. The comparator compares VINT with VTH at the rising
 flip-flop copies its answer into DEC about 5 ns later. While plate A of the cup rises from VSS to VREF
 (P2), DEC steers plate B onto the summing node (a dump) or onto V_CM (idle), so the reference sees the
 same load in every period and every counted decision is a delivered packet. The packet is
-Q_pkt = C_cup (VREF - (V_IN - V_CM)), about 3.8 fC at the typical corner. The photocurrent raises VINT,
-and each packet lowers it by Q_pkt/C_f, about 70 mV. The counter samples DEC at the falling edge of CLK.
+Q_pkt = C_cup (VREF - (V_IN - V_CM)), about 3.7 fC at the typical corner. The photocurrent raises VINT,
+and each packet lowers it by Q_pkt/C_f, about 63 mV. The counter samples DEC at the falling edge of CLK.
 
 A frame is N periods (N = 128 or 1024). In the first half of period 0, C_f's input plate leaves IN and
 is cleared to V_CM while VINT is held on VTHR, about half a packet's step under VTH. The amplifier keeps
@@ -94,7 +94,27 @@ count must not depend on a trim.
 
 ### Input offset
 
-INPUT_OFFSET_TEXT
+The count at zero input is the offset of the endpoint line through the five 128-clock frames (1, 4, 8,
+16 and 31 nA) at 0 nA, row zero_input_offset, at most 1 count in magnitude: +0.57 count at tt, -0.17 at
+ss_cold and +0.20 at ff_hot (run signoff-2026-12-25-ci2, extracted core), and +0.20, +0.23 and -0.13 at
+the crossings ff_hot_lowv, ss_bcs and ff_wcs (run crossings-2026-12-25, extracted core). Each frame starts
+about half a packet under VTH (0.37 to 0.54 packet over the corners, row frame_start_level), so the count
+rounds the photocharge to whole packets, and the dark count is 0.
+
+The input offset current is the current that the converter itself puts on IN. The dark frame measures
+it from VINT's drift over 12 us of a frame with no photocurrent, through C_f (dark128's offset_current_pa;
+a positive current flows out of IN, as the photocurrent does, and adds counts): +2.7 pA at tt, +13.1 pA at
+ss_cold and -20.4 pA at ff_hot (run signoff-2026-12-25-ci2), +2.5 pA to +9.3 pA over ten mismatch samples
+at tt, and +5.7, +2.1 and -21.8 pA at the crossings. 21 pA is 0.07 count of a 128-clock frame and 0.6 count
+of a 1024-clock frame at 3.7 fC a packet.
+
+A dark reading cannot calibrate the offset: the count cannot go below 0, so a negative offset reads 0 in
+the dark just as no offset does, and so does any input smaller than the offset. Calibrate with two known
+inputs inside the range instead, for instance about 2 nA and about 25 nA from a calibrated current
+source in place of the photodiode at test, or two known optical powers on the photodiode. The line
+through the two counts gives the gain (counts per nA) and the offset. Both move with supply and
+temperature (the tables above span the corners), so calibrate at the operating point, for each frame
+length in use.
 
 ### Overload
 
@@ -147,8 +167,11 @@ Run `signoff-2026-12-24-ci6` (commit 4a1c5c9), verdict OPEN.
 | OVER is clear after the first 10 nA frame that follows an overload | at most 0 | 0 | flag | tt | 0 | 0 | met on the extracted core |
 <!-- end of characteristics -->
 
-Full scale at 31 nA fills 73 % to 86 % of the counted decisions over the corners, so the loop keeps
-its margin against overload with the packet's spread over the capacitor corners. The count noise is an
+Full scale at 31 nA fills 84.25 % of the counted decisions at tt, 77.17 % at ss_cold and 92.91 % at
+ff_hot (run signoff-2026-12-25-ci2, extracted core), and 92.91 %, 92.13 % and 76.38 % at the crossings
+ff_hot_lowv, ss_bcs and ff_wcs (run crossings-2026-12-25), so the loop keeps at least 4 points of margin
+inside 70 % to 97 % with the packet's spread over the capacitor corners; the least margin is at ff_hot and
+ff_hot_lowv, 0.09 point inside 93 %. The count noise is an
 estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model
 adds shot noise, the cup's kT/C noise and the OTA's noise from .noise of the blocks.
 

@@ -336,6 +336,13 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
   0 V throughout, whose idle periods moved no charge from V_CM), closer to the packet bench's 63.4 mV,
   and the start level 0.42 packet at tt and 0.37 at ss_cold (signoff sim, extracted core).
 
+- In run signoff-2026-12-25-ci2 the model_sweep bench's packet deck found no operating point at ss_cold
+  (the packet bench of the sign-off, a different deck of the same circuit, found one). A copy of the deck
+  shortened to 20 ns failed the same way; vntol of 10 uV or 1 Tohm node shunts (rshunt) made it converge,
+  and an operating point at 10 uV followed by the transient at 1 uV did not help the dark samples above.
+  The model's packet deck now carries the shunts: it integrates 12 nA, so the shunts' 14 pA at the most
+  move the packet by about 0.1 %. The frame and dark benches stay without them.
+
 ## Overload recovery
 
 - With the unity-gain reset, the first 10 nA frame after two 100 nA frames read 32 against a steady 30

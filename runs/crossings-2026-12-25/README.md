@@ -11,3 +11,8 @@ stopped make before it, and the Makefile now runs the mismatch samples whatever 
 
 signoff_sim.log and signoff_sim_mismatch.log are the two commands' printed output, kept as they were.
 The tables of figures, held to the every-corner limits, are in doc/crossings.md.
+
+signoff_sim_frame_start.log is the output of a rerun of frame_start alone on commit 3ff92c8, whose
+bench no longer runs its second transient with the reference at 0 V throughout:
+
+    signoff sim benches/long/crossings.toml frame_start --corner ff_hot_lowv,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings_fs
