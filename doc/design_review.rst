@@ -426,9 +426,9 @@ status was seen; the sign-off figures are in the README's results table.
        the reset opened, and pushed 7.8 fC through the photodiode into the frame. After an OVER frame
        the counter now holds 8 recovery clocks, and the next frame starts with E1's clear of C_f.
      - overload recovery_counts at every corner and crossing
-     - Fixed. 0 counts at tt (schematic and extracted core) and at ss_cold (schematic); 0, 0 and 1
-       count at the crossings ff_hot_lowv, ss_bcs and ff_wcs (run crossings-2026-12-25, extracted
-       core); the three corners in the README's results table.
+     - Fixed. 0 counts at tt, ss_cold and ff_hot (run signoff-2026-12-25-ci2, extracted core); 0, 0
+       and 1 count at the crossings ff_hot_lowv, ss_bcs and ff_wcs (run crossings-2026-12-25,
+       extracted core).
    * - E4
      - The packet residue (3.7 % to 4.1 %) was put down to gm1, but it is largest where gm1 is largest.
      - erodes margin

@@ -33,53 +33,62 @@ simulation through ngspice's d_cosim with Icarus Verilog.
 ## Results
 
 <!-- results: written by scripts/readme_results.py -->
-Run `signoff-2026-12-24-ci6` (`signoff run signoff/photocounter.toml` on commit 4a1c5c9, 2026-12-24), kept in runs/signoff-2026-12-24-ci6/. Every bench that holds pc_core simulates its extraction, with the other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). Benches that simulate the extracted pc_core: frame128, dark128, overload, integrator_loop, packet, model_sweep, model_agreement; the others (comparator, phases, bias_startup, logic_bench, logic_flow) hold schematic cells or no cell. Verdict of that run: OPEN.
+Run `signoff-2026-12-25-ci3` (`signoff run signoff/photocounter.toml` on commit a0e7109, 2026-12-25), kept in runs/signoff-2026-12-25-ci3/. Every bench that holds pc_core simulates its extraction, with the other cells as schematics, and its rows say 'on the extracted core' here (signoff's own table, kept in the run folder, calls them 'on the schematic' because the bench also holds schematic cells). Benches that simulate the extracted pc_core: frame128, dark128, overload, frame_start, integrator_loop, packet, model_sweep, model_agreement; the others (comparator, phases, bias_startup, logic_bench, logic_flow) hold schematic cells or no cell. Verdict of that run: FAIL.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Largest count error from the endpoint line, 128-clock frame, 1, 4, 8, 16 and 31 nA, typical | at most 1 | 0.5 | counts | tt | 0.5 | 0.5 | met on the extracted core |
-| Largest count error from the endpoint line, 128-clock frame, 1, 4, 8, 16 and 31 nA, extracted core, every corner | at most 2 | 0.8 | counts | ff_hot | 0 | 0.8 | met on the extracted core |
-| Share of clocks that fire at 31 nA, 128-clock frame, typical | at least 78, at most 92 | 80.31 | % | tt | 80.31 | 80.31 | met on the extracted core |
-| Share of clocks that fire at 31 nA, 128-clock frame, every corner | at least 70, at most 97 | 73.23 | % | ss_cold | 73.23 | 85.83 | met on the extracted core |
+| Largest count error from the endpoint line, 128-clock frame, 1, 4, 8, 16 and 31 nA, extracted core, every corner | at most 2 | 0.6 | counts | ff_hot | 0.5 | 0.6 | met on the extracted core |
+| Share of clocks that fire at 31 nA, 128-clock frame, typical | at least 78, at most 92 | 84.25 | % | tt | 84.25 | 84.25 | met on the extracted core |
+| Share of clocks that fire at 31 nA, 128-clock frame, every corner | at least 70, at most 97 | 92.91 | % | ff_hot | 77.17 | 92.91 | met on the extracted core |
 | Count with no photocurrent, 128-clock frame, every corner | at most 1 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | Count with no photocurrent, 128-clock frame, mismatch run at typical | at most 1 | 0 | counts | tt sample 1 | 0 | 0 | met on the extracted core |
-| Total supply power, whole circuit on transistors, typical | at most 0.12 | 0.061367 | mW | tt | 0.061367 | 0.061367 | met on the extracted core |
-| Integrator loop phase margin with its feedback capacitor, the photodiode and the comparator load, extracted, every corner | at least 55 | 101.23 | deg | ss_cold | 101.23 | 112.65 | met on the extracted core |
+| Total supply power, whole circuit on transistors, typical | at most 0.12 | 0.061313 | mW | tt | 0.061313 | 0.061313 | met on the extracted core |
+| Integrator loop phase margin with its feedback capacitor, the photodiode and the comparator load, extracted, every corner | at least 55 | 100.08 | deg | ss_cold | 100.08 | 112.45 | met on the extracted core |
 | Bias current error 20 us after the end of a 10 us supply ramp, every corner | at most 5 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Model, largest count error from the endpoint line, 1024-clock frame, 16 log-spaced inputs from 1 to 31 nA, every corner | at most 2 | 0.8545 | counts | tt | 0.7514 | 0.8545 | met on the extracted core |
-| Model against transistors, largest count difference at 1, 4, 8, 16 and 31 nA, 128-clock frame, typical | at most 1 | 0 | counts | tt | 0 | 0 | met on the extracted core |
+| Model, largest count error from the endpoint line, 1024-clock frame, 16 log-spaced inputs from 1 to 31 nA, every corner | at most 2 | 0.8196 | counts | ss_cold | 0.61 | 0.8196 | met on the extracted core |
+| Model against transistors, largest count difference at 1, 4, 8, 16 and 31 nA, 128-clock frame, typical | at most 1 | 1 | counts | tt | 1 | 1 | met on the extracted core |
 | Self-checking frame counter testbench, failed checks | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Frame counter outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Frame counter through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Frame counter, worst setup and hold slack at the slow corner with a 5% derate | at least 0 | 0.9631 | ns | tt | 0.9631 | 0.9631 | met |
-| Frame counter, worst setup and hold slack at the fast corner with a 5% derate | at least 0 | 0.1185 | ns | tt | 0.1185 | 0.1185 | met |
+| Frame counter, worst setup and hold slack at the slow corner with a 5% derate | at least 0 | 0.8021 | ns | tt | 0.8021 | 0.8021 | met |
+| Frame counter, worst setup and hold slack at the fast corner with a 5% derate | at least 0 | 0.0508 | ns | tt | 0.0508 | 0.0508 | met |
 | Transistors, largest count error from the endpoint line, 1024-clock frame, typical (make target) | at most 2 |  | counts |  |  |  | not measured (stretch) |
-| Model, count noise at 16 nA, 1024-clock frame (estimate from .noise) | at most 0.5 | 0.1717 | counts rms | ff_hot | 0.1393 | 0.1717 | met on the extracted core (stretch) |
-| Area of the drawn core | no limit | 9508.3 | um2 | the bounding box of pc_core | 9508.3 | 9508.3 | measured (stretch) |
+| Model, count noise at 16 nA, 1024-clock frame (estimate from .noise) | at most 0.5 | 0.1797 | counts rms | ff_hot | 0.1458 | 0.1797 | met on the extracted core (stretch) |
+| Area of the drawn core | no limit | 9603.3 | um2 | the bounding box of pc_core | 9603.3 | 9603.3 | measured (stretch) |
 | Packets delivered less counts, largest over the five frames; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | Packets delivered less count in the dark frame; a packet is a DMP pulse that moves more than half a packet of charge off plate B of the cup | at most 0 | 0 | counts | tt | 0 | 0 | met on the extracted core |
-| 10 nA frame after two 100 nA frames, difference from the steady 10 nA count | at most 1 | 2 | counts | ss_cold | 1 | 2 | missed on the extracted core |
+| VINT under VTH six periods into a dark frame, after C_f has been cleared, in packets of the same run | at least 0.25, at most 0.75 | 0.37205 | packets | ss_cold | 0.37205 | 0.53566 | met on the extracted core |
+| VINT under VTH six periods into a dark frame, mismatch run at typical, in packets | at least 0.25, at most 0.75 | 0.36956 | packets | tt sample 10 | 0.36956 | 0.51056 | met on the extracted core |
+| Count at zero input on the endpoint line of the five 128-clock frames | at least -1, at most 1 | 0.5667 | counts | tt | -0.1667 | 0.5667 | met on the extracted core |
+| 10 nA frame after two 100 nA frames, difference from the steady 10 nA count | at most 1 | 0 | counts | tt | 0 | 0 | met on the extracted core |
 | Reference current of the ramped bias 20 us after the ramp; a bias stuck off reads far below 2 uA | at least 2, at most 5 | 4.843 | uA | ff_hot | 2.6898 | 4.843 | met on the schematic |
-| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 | 0.26708 | mV | ss_cold | 0.020048 | 0.26708 | met on the extracted core |
+| Summing node less the cup's common-mode line, averaged over the packet run | at least -2, at most 2 | 0.25473 | mV | ss_cold | 0.013782 | 0.25473 | met on the extracted core |
 | Comparator decision time at 10 uV overdrive, from the clock edge to FIRE | at most 4 | 2.9812 | ns | ss_cold | 1.1635 | 2.9812 | met on the schematic |
-| Smallest gap between P1 and P2 | at least 0.5 | 1.4175 | ns | ff_hot | 1.4175 | 3.0859 | met on the schematic |
+| Smallest gap between P1 and P2 | at least 0.5 | 1.417 | ns | ff_hot | 1.417 | 3.086 | met on the schematic |
 | Smallest gap between DMP and CMB | at least 0.5 | 1.1349 | ns | ff_hot | 1.1349 | 2.6182 | met on the schematic |
-| DMP low before P1 rises | at least 0.5 | 1.3534 | ns | ff_hot | 1.3534 | 2.9369 | met on the schematic |
+| DMP low before P1 rises | at least 0.5 | 1.3537 | ns | ff_hot | 1.3537 | 2.9375 | met on the schematic |
+| Smallest gap between YIN and YCM, the two switches of C_f's input plate | at least 0.5 | 0.8584 | ns | ff_hot | 0.8584 | 2.0115 | met on the schematic |
+| C_f's input plate leaves IN before RTH holds VINT on VTHR | at least 0.5 | 0.8518 | ns | ff_hot | 0.8518 | 1.988 | met on the schematic |
 | OVER is set after a frame at 100 nA | at least 1 | 1 | flag | tt | 1 | 1 | met on the extracted core |
 | OVER is clear after the first 10 nA frame that follows an overload | at most 0 | 0 | flag | tt | 0 | 0 | met on the extracted core |
 
-The drawn core, `signoff run signoff/pc_core.toml` in the same run: verdict PASS; DRC pass (pc_core: no violation), LVS pass (pc_core: 67 devices and 21 ports match), PEX pass (pc_core: 677.3 fF and 0 resistors of wiring in build/signoff/pc_core/netlists/pc_core.spice); area 9508 um2, 677 fF of extracted wiring capacitance. Its rows simulate the extracted pc_core alone, with its bias lines, switch phases and comparator load made in the bench.
+The drawn core, `signoff run signoff/pc_core.toml` in the same run: verdict PASS; DRC pass (pc_core: no violation), LVS pass (pc_core: 69 devices and 23 ports match), PEX pass (pc_core: 676.4 fF and 0 resistors of wiring in build/signoff/pc_core/netlists/pc_core.spice); area 9603 um2, 676 fF of extracted wiring capacitance. Its rows simulate the extracted pc_core alone, with its bias lines, switch phases and comparator load made in the bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator loop phase margin of the extracted pc_core with the photodiode on PDB, worse end of the VINT window | at least 55 | 101.19 | deg | ss_cold | 101.19 | 112.43 | met |
-| Charge per dump of the extracted cup, from the integration slopes with and without dumps; 3.18 fC to 4.41 fC keeps the fill at 31 nA inside 70% to 97% | at least 3.2, at most 4.4 | 4.2534 | fC | ss_cold | 3.4985 | 4.2534 | met |
+| Integrator loop phase margin of the extracted pc_core with the photodiode on PDB, worse end of the VINT window | at least 55 | 100.04 | deg | ss_cold | 100.04 | 112.24 | met |
+| Charge per dump of the extracted cup, from the integration slopes with and without dumps; 3.18 fC to 4.41 fC keeps the fill at 31 nA inside 70% to 97% | at least 3.2, at most 4.4 | 3.3887 | fC | ff_hot | 3.3887 | 4.0938 | met |
 <!-- end of results -->
 
 The table above and doc/block_figures.md come from the run named at its head; doc/block_figures.md
-also lists each simulation's analysis time. That run ended SIGNOFF OPEN: every row is met except
-overload_recovery at ss_cold, which stands in signoff/pending with the other open items, and the three
-planted faults of the converter and the layout fault of pc_core are caught. The model rows come from the Python loop model, whose
+also lists each simulation's analysis time. That run (a whole `.ci/run` on a clean clone) ended SIGNOFF
+FAIL: every one of the 32 rows is met at every corner, and pc_core signs off (PASS), but of the planted
+faults of the converter only the bias start-up and FRAME_SEL faults counted as caught. The cup fault
+moved the model's 1024-clock INL to 100 counts at tt and 187 at ff_hot, yet with the fault the model's
+frame_start deck found no operating point at ss_cold, so the row had no value there and counted as an
+error. That fault now stands in signoff/pending (photocounter:faults:cup_unit_small) with the other
+open items, and the next run of CI is to show it caught. The model rows come from the Python loop model, whose
 parameters the model_sweep and model_agreement benches simulate at each corner from the blocks (the
 extracted pc_core among them); model_agreement also runs the five 128-clock frames of the whole circuit
 at tt and compares the counts. The logic rows come from the frame counter's testbench in Icarus and from

@@ -1,17 +1,17 @@
 # Block figures
 
-Every figure that the block benches printed in run `signoff-2026-12-24-ci6` (commit 4a1c5c9), read from the
+Every figure that the block benches printed in run `signoff-2026-12-25-ci3` (commit a0e7109), read from the
 benches' ngspice logs by scripts/readme_results.py. packet, integrator_loop simulate the extracted pc_core; the other block benches hold schematic cells only.
 
 ## packet
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| qpkt_fc | 3.82009 | 4.20554 | 3.44784 |
-| step_mv | 65.9079 | 66.4562 | 65.7488 |
-| residue_pct | 3.67047 | 3.7352 | 4.05689 |
-| vin_vcm_mv | 0.117896 | 0.267082 | 0.0200481 |
-| dumps | 155 | 136 | 178 |
+| qpkt_fc | 3.66987 | 4.04227 | 3.31997 |
+| step_mv | 63.4428 | 63.9971 | 63.2586 |
+| residue_pct | 3.67245 | 3.66703 | 4.02519 |
+| vin_vcm_mv | 0.10823 | 0.254727 | 0.0137819 |
+| dumps | 155 | 148 | 169 |
 
 ## comparator
 
@@ -33,25 +33,25 @@ benches' ngspice logs by scripts/readme_results.py. packet, integrator_loop simu
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pm_deg | 107.083 | 101.231 | 112.647 |
-| dc_gain_db | 68.7073 | 66.8585 | 68.8628 |
-| abeta_db | 21.0308 | 21.7826 | 19.2521 |
-| crossover_mhz | 7.72978 | 7.74968 | 6.93999 |
-| gm1_ms | 0.499211 | 0.427076 | 0.574669 |
-| pm_lo_deg | 108.546 | 105.814 | 113.597 |
-| dc_gain_lo_db | 69.5742 | 68.7443 | 68.933 |
-| abeta_lo_db | 21.0308 | 21.7826 | 19.2521 |
-| crossover_lo_mhz | 7.70048 | 7.58561 | 6.93999 |
-| gm1_lo_ms | 0.49939 | 0.427341 | 0.574755 |
-| vint_lo_v | 0.430108 | 0.375383 | 0.482874 |
+| pm_deg | 106.743 | 100.077 | 112.453 |
+| dc_gain_db | 68.6959 | 66.8476 | 68.8588 |
+| abeta_db | 21.0436 | 21.7922 | 19.2626 |
+| crossover_mhz | 7.72359 | 7.74269 | 6.94667 |
+| gm1_ms | 0.49921 | 0.427075 | 0.574669 |
+| pm_lo_deg | 108.171 | 104.607 | 113.387 |
+| dc_gain_lo_db | 69.5771 | 68.7445 | 68.9349 |
+| abeta_lo_db | 21.0436 | 21.7922 | 19.2626 |
+| crossover_lo_mhz | 7.70647 | 7.58548 | 6.94667 |
+| gm1_lo_ms | 0.49939 | 0.42734 | 0.574755 |
+| vint_lo_v | 0.430799 | 0.375887 | 0.483144 |
 | pdb_in_lo_mv | 0.339 | 0.249 | 1.442 |
-| pm_hi_deg | 107.083 | 101.231 | 112.647 |
-| dc_gain_hi_db | 68.7073 | 66.8585 | 68.8628 |
-| abeta_hi_db | 22.3592 | 22.3642 | 21.0173 |
-| crossover_hi_mhz | 7.72978 | 7.74968 | 6.80195 |
-| gm1_hi_ms | 0.499211 | 0.427076 | 0.574669 |
-| vint_hi_v | 0.670108 | 0.615383 | 0.722878 |
-| pdb_in_hi_mv | 0.419 | 0.342 | 1.524 |
+| pm_hi_deg | 106.743 | 100.077 | 112.453 |
+| dc_gain_hi_db | 68.6959 | 66.8476 | 68.8588 |
+| abeta_hi_db | 22.364 | 22.3666 | 21.0241 |
+| crossover_hi_mhz | 7.72359 | 7.74269 | 6.80385 |
+| gm1_hi_ms | 0.49921 | 0.427075 | 0.574669 |
+| vint_hi_v | 0.6708 | 0.615887 | 0.723148 |
+| pdb_in_hi_mv | 0.42 | 0.342 | 1.524 |
 
 ## bias_startup
 
@@ -60,30 +60,32 @@ benches' ngspice logs by scripts/readme_results.py. packet, integrator_loop simu
 | settle_err_pct | 0 | 0 | 0 |
 | iref_ua | 3.56428 | 2.6898 | 4.84295 |
 | iref_final_ua | 3.56428 | 2.6898 | 4.84295 |
-| idd_ua | 15.0176 | 11.1913 | 20.7004 |
+| startup_leak_pct | 1.24103E-06 | 1.84745E-09 | 0.000531749 |
+| idd_ua | 14.9809 | 11.1658 | 20.6473 |
 | vbp_v | 0.654454 | 0.508937 | 0.799674 |
-| vcp_v | 0.49917 | 0.389917 | 0.600596 |
+| vcp_v | 0.499171 | 0.389917 | 0.600596 |
 | vcn_v | 0.531713 | 0.542917 | 0.530394 |
-| vth_v | 0.549909 | 0.494879 | 0.603017 |
-| vbp_unit_drop_v | 0.217106 | 0.172887 | 0.273813 |
+| vth_v | 0.5506 | 0.495383 | 0.603288 |
+| vbp_unit_drop_v | 0.217107 | 0.172887 | 0.273813 |
 | vcn_cascode_source_v | 0.224098 | 0.185315 | 0.275166 |
-| startup_leak_pct |  |  | 0.000531748 |
 
 ## phases
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| above_vdd_mv | 103.448 | 115.154 | 79.3075 |
-| below_vss_mv | 67.5799 | 100.581 | 60.4081 |
-| gap_p1_p2_ns | 1.951 | 3.0859 | 1.4175 |
-| gap_dmp_cmb_ns | 1.5444 | 2.6182 | 1.1349 |
-| gap_dmp_p1_ns | 1.8586 | 2.9369 | 1.3534 |
-| dec_setup_ns | 2.4932 | 4.2483 | 1.8406 |
+| above_vdd_mv | 107.227 | 122.815 | 82.4809 |
+| below_vss_mv | 67.4945 | 109.492 | 60.3064 |
+| gap_p1_p2_ns | 1.9509 | 3.086 | 1.417 |
+| gap_dmp_cmb_ns | 1.5433 | 2.6182 | 1.1349 |
+| gap_dmp_p1_ns | 1.8586 | 2.9375 | 1.3537 |
+| dec_setup_ns | 2.4942 | 4.2493 | 1.8398 |
 | dec_clock_ns | 3.425 | 5.778 | 2.522 |
-| gap_rug_rth_ns | 1.9739 | 3.1243 | 1.4326 |
-| gap_rth_fb_ns | 1.9313 | 3.0319 | 1.4165 |
-| pds_width_ns | 18.808 | 26.8938 | 15.7856 |
-| phases_ua | 5.98463 | 5.29336 | 7.60172 |
+| gap_rug_rth_ns | 2.0107 | 3.1653 | 1.465 |
+| gap_rth_fb_ns | 0.1576 | 0.2485 | 0.1119 |
+| pds_width_ns | 18.8084 | 26.8941 | 15.7865 |
+| gap_y_ns | 1.1788 | 2.0115 | 0.8584 |
+| gap_detach_rth_ns | 1.1683 | 1.988 | 0.8518 |
+| phases_ua | 5.74563 | 5.1326 | 7.20645 |
 
 ## Run times
 
@@ -93,36 +95,49 @@ prints with rusage, with the runs sharing 8 cores. A run whose log has no such l
 | Bench | Run | Minutes |
 |---|---|---|
 | bias_startup | ff_hot | 0.0 |
-| bias_startup | ss_cold | 0.0 |
-| bias_startup | tt | 0.0 |
-| comparator | ff_hot | 1.0 |
-| comparator | ss_cold | 1.1 |
-| comparator | tt | 1.3 |
-| dark128 | ff_hot | 3.6 |
-| dark128 | ss_cold | 3.5 |
-| dark128 | tt | 3.5 |
-| dark128 | tt_sample_1 | 3.5 |
-| dark128 | tt_sample_10 | 3.5 |
-| dark128 | tt_sample_2 | 3.6 |
-| dark128 | tt_sample_3 | 3.5 |
-| dark128 | tt_sample_4 | 3.6 |
-| dark128 | tt_sample_5 | 3.4 |
-| dark128 | tt_sample_6 | 3.6 |
-| dark128 | tt_sample_7 | 3.6 |
-| dark128 | tt_sample_8 | 3.5 |
-| dark128 | tt_sample_9 | 3.5 |
-| frame128 | ff_hot | 18.4 |
-| frame128 | ss_cold | 18.1 |
-| frame128 | tt | 17.8 |
-| integrator_loop | ff_hot | 0.2 |
-| integrator_loop | ss_cold | 0.2 |
-| integrator_loop | tt | 0.2 |
-| overload | ff_hot | 15.4 |
-| overload | ss_cold | 15.1 |
-| overload | tt | 15.0 |
-| packet | ff_hot | 11.1 |
-| packet | ss_cold | 10.6 |
-| packet | tt | 10.7 |
-| phases | ff_hot | 0.4 |
-| phases | ss_cold | 0.4 |
-| phases | tt | 0.4 |
+| bias_startup | ss_cold | 0.1 |
+| bias_startup | tt | 0.1 |
+| comparator | ff_hot | 1.9 |
+| comparator | ss_cold | 1.9 |
+| comparator | tt | 1.9 |
+| dark128 | ff_hot | 9.2 |
+| dark128 | ss_cold | 9.0 |
+| dark128 | tt | 8.8 |
+| dark128 | tt_sample_1 | 9.4 |
+| dark128 | tt_sample_10 | 7.1 |
+| dark128 | tt_sample_2 | 10.0 |
+| dark128 | tt_sample_3 | 7.4 |
+| dark128 | tt_sample_4 | 7.4 |
+| dark128 | tt_sample_5 | 7.2 |
+| dark128 | tt_sample_6 | 7.3 |
+| dark128 | tt_sample_7 | 7.0 |
+| dark128 | tt_sample_8 | 7.3 |
+| dark128 | tt_sample_9 | 11.6 |
+| frame128 | ff_hot | 36.6 |
+| frame128 | ss_cold | 37.0 |
+| frame128 | tt | 35.3 |
+| frame_start | ff_hot | 1.6 |
+| frame_start | ss_cold | 1.5 |
+| frame_start | tt | 1.6 |
+| frame_start | tt_sample_1 | 1.5 |
+| frame_start | tt_sample_10 | 1.8 |
+| frame_start | tt_sample_2 | 1.5 |
+| frame_start | tt_sample_3 | 1.5 |
+| frame_start | tt_sample_4 | 1.3 |
+| frame_start | tt_sample_5 | 1.4 |
+| frame_start | tt_sample_6 | 1.4 |
+| frame_start | tt_sample_7 | 1.3 |
+| frame_start | tt_sample_8 | 1.4 |
+| frame_start | tt_sample_9 | 1.7 |
+| integrator_loop | ff_hot | 0.3 |
+| integrator_loop | ss_cold | 0.3 |
+| integrator_loop | tt | 0.3 |
+| overload | ff_hot | 27.0 |
+| overload | ss_cold | 27.2 |
+| overload | tt | 26.1 |
+| packet | ff_hot | 19.4 |
+| packet | ss_cold | 19.2 |
+| packet | tt | 19.1 |
+| phases | ff_hot | 0.9 |
+| phases | ss_cold | 0.7 |
+| phases | tt | 0.7 |

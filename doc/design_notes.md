@@ -206,6 +206,13 @@ short enough that Newton does not diverge.
 - frame128 takes 17.9 to 18.7 minutes of one core at each corner (schematic, runs/steady-2026-12-24).
 - P2 now starts about 4 ns earlier, which moved the 16 nA count of frame128 at tt from 54 to 55 (the
   same count with the grid and with the 0.1 ns cap).
+- The frame start of the bottom-of-range issue roughly doubled the cost: run signoff-2026-12-25-ci1's
+  simulations add up to 456 core-minutes against 238 in run signoff-2026-12-24-ci5, and its spec check
+  took 62 minutes on 8 cores. The converter has about 19 % more devices (C_f's input-plate switches,
+  the detach logic, VTHR's tap and decoupling), every whole-circuit frame waits 20 settling clocks
+  instead of 8, the frame_start bench adds 13 runs, and eight runs share the 8 cores: frame128 took 22 to
+  25 minutes a run at the crossings with six runs at a time and 37 in CI. The row stays in
+  signoff/pending (simulation_cost).
 
 ## Layout (pc_core)
 
@@ -342,6 +349,11 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
   and an operating point at 10 uV followed by the transient at 1 uV did not help the dark samples above.
   The model's packet deck now carries the shunts: it integrates 12 nA, so the shunts' 14 pA at the most
   move the packet by about 0.1 %. The frame and dark benches stay without them.
+- In run signoff-2026-12-25-ci3 every row passed, but with the planted cup fault the model_sweep
+  bench's frame_start deck found no operating point at ss_cold, so the fault's row had no value there
+  and signoff counted it as an error rather than a catch, though the faulted INL read 100 counts at tt
+  and 187 at ff_hot. The fault stands in signoff/pending until the frame_start deck's operating point is
+  made robust the same way and the fault run again.
 
 ## Overload recovery
 
