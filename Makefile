@@ -48,8 +48,8 @@ frame1024: netlist rtl layout
 	python3 scripts/frame1024.py build/frame1024
 
 # The converter's benches at the three crossings of the ranges, one thread a run (outside CI; about
-# three and a half hours of one core, 45 minutes on six), then the dark frame's ten mismatch samples at the crossing where the frame
-# starts lowest, given by CROSSING_SAMPLES. signoff sim also judges the typical-only rows (inl_typ,
+# three and a half hours of one core, 45 minutes on six), then the dark frame's ten mismatch samples at
+# the crossing where the frame starts lowest, given by CROSSING_SAMPLES. signoff sim also judges the typical-only rows (inl_typ,
 # fullscale_fill_typ) at the crossings, where they are not limits, so its exit status does not stop the
 # mismatch samples; doc/crossings.md holds each figure against the every-corner limits
 CROSSINGS := ff_hot_lowv,ss_bcs,ff_wcs

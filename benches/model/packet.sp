@@ -5,9 +5,9 @@ Packet charge and residue inside the converter's modulator
 
 * 1 Tohm from every node to ground, for the operating point: without it ngspice found none at ss_cold
 * (run signoff-2026-12-25-ci2; design notes, Operating point at the crossings). The shunts on IN's
-* devices draw about 14 pA at the most, against the 12 nA that this deck integrates (0.1 %), so the
-* packet and its residue move by less than their last printed digit's worth of counts. The frame and
-* dark benches go without it, because the dark frame reads the input current itself.
+* devices draw about 14 pA at the most, against the 12 nA that this deck integrates (0.1 %): in a
+* scratch copy at tt the packet read 3.6615 fC with them and 3.6650 fC without, the residue 3.81 % and
+* 3.77 %. The frame and dark benches go without it, because the dark frame reads the input current.
 .option rshunt=1e12
 
 * supply, clock and reference as in the whole-circuit benches
