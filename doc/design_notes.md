@@ -313,8 +313,8 @@ cap_cmim devices. Each figure below comes from `signoff run signoff/pc_core.toml
 
 ## Operating point at the crossings
 
-- In the ten-sample dark run at ss with bcs passives (ss_bcs), the operating point of samples 2 and 10
-  failed: dynamic and true gmin stepping and source stepping failed, and the transient operating point
+- In the ten-sample dark run at ss with bcs passives (ss_bcs) on commit 62cf4e2, before RUG's change
+  below, the operating point of samples 2 and 10 failed (in run crossings-2026-12-25, samples 2 and 9): dynamic and true gmin stepping and source stepping failed, and the transient operating point
   that ngspice falls back on ended in NaN on every node, the mechanism of the 'timestep too small'
   stop above. A deck with the operating point alone failed the same way in one of ten samples on the
   circuit of commit b95d5e0 (sample 6), so the weakness is older than the frame start. In the operating
